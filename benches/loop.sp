@@ -1,0 +1,37 @@
+lufen-charge loop: charge-loop phase margin, probe at the CSA output
+.include spice/shaper.spice
+
+* The channel is written out block by block so that the probe can break the loop between the CSA
+* output (probe_driver) and everything it drives (probe_load).
+Vdd vdd 0 {vdd}
+Vmon vdd imon 0
+xbias vdd 0 imon ib_csa ib_shp ib_buf vrefs bias
+xcsa vdd 0 in probe_driver ib_csa csa
+Vprobe probe_load probe_driver dc 0 ac 0
+Iprobe 0 probe_driver dc 0 ac 0
+xfb in probe_load 0 fbnet
+xshaper vdd 0 probe_load sh_out vrefs ib_shp shaper
+xbuf vdd 0 sh_out out ib_buf buffer
+Csensor in 0 2p
+Cpad out 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iref = i(vmon)
+echo "iref $&iref" > bench.txt
+
+foreach case sensor bare
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 40 1k 10g
+  wrdata loop_{$case}_v.txt v(probe_driver) v(probe_load)
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 40 1k 10g
+  wrdata loop_{$case}_i.txt i(vprobe)
+  alter csensor 1e-18
+end
+.endc
+.end

@@ -1,0 +1,62 @@
+lufen-charge noise: ENC estimate from .noise at the pad over the gain of a 10 fC pulse
+.include spice/frontend.spice
+.include spice/shaper.spice
+
+* sensor, event and pad
+.param charge=10f t_event=2u
+.csparam charge={charge}
+.csparam t_event={t_event}
+Csensor in 0 2p
+Ievent in 0 PULSE(0 {charge/10n} {t_event-5.5n} 1n 1n 9n 1) ac 1
+Cpad out 0 10p
+
+Vdd vdd 0 {vdd}
+Vmon vdd imon 0
+xfe vdd 0 in out imon frontend
+
+* a lone rhigh leg, to hold its noise against 4kT/R
+Icheck 0 rcheck dc 0 ac 1
+XRcheck rcheck 0 0 rhigh w=0.5e-6 l=123.4e-6 m=1 b=0
+Btemperature temperature 0 V=temper
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iref = i(vmon)
+let tempc = v(temperature)
+echo "iref $&iref" > bench.txt
+echo "charge $&charge" >> bench.txt
+echo "t_event $&t_event" >> bench.txt
+echo "temp $&tempc" > rhigh_check.txt
+
+* Miller term at the input drain: the input device's gate-drain capacitance and the two gm it divides
+let cgd_in = @n.xfe.xcsa.xm1.nsg13_lv_nmos[cgdol] + @n.xfe.xcsa.xm1.nsg13_lv_nmos[cgd]
+let gm_in = @n.xfe.xcsa.xm1.nsg13_lv_nmos[gm]
+let gm_casc = @n.xfe.xcsa.xmc1.nsg13_lv_nmos[gm] + @n.xfe.xcsa.xmc1.nsg13_lv_nmos[gmb]
+echo "cgd_in $&cgd_in" > csa_op.txt
+echo "gm_in $&gm_in" >> csa_op.txt
+echo "gm_casc $&gm_casc" >> csa_op.txt
+
+* channel noise at the pad, same operating point
+* The spectra of every device are written and integrated afterwards, because ngspice's own
+* integrated totals per device (noise2) disagree with their spectra by up to a factor of four.
+noise v(out) ievent dec 20 1 100meg 1
+setplot noise1
+set filetype=ascii
+write noise.raw
+
+* lone rhigh
+noise v(rcheck) icheck lin 2 100k 200k
+setplot noise3
+let density = onoise_spectrum[0]
+echo "density $&density" >> rhigh_check.txt
+ac lin 1 100k 100k
+let resistance = mag(v(rcheck))
+echo "resistance $&resistance" >> rhigh_check.txt
+
+* gain of a 10 fC pulse
+tran 0.5n 8u 0 0.5n
+wrdata noise_pulse.txt v(out)
+.endc
+.end

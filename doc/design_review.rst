@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it: headroom, range,
+stability and start-up at the worst corner with real loads, and the budgets recomputed. The table keeps
+each finding with its failing case, its severity, what was done and the bench, row or test that covers
+it. R1 to R11 come from the review of the plan, S1 and S2 from a second reading of the plan and the
+specification, and A1 to A4 from the review of the charge amplifier's change to two stages (S1).
+
+Results are from the schematic netlists, in the run ``signoff run signoff/lufen_charge.toml`` of
+2026-12-25 (signoff 1.6c) at tt, slow_cold and fast_hot with its mismatch samples, unless a line names
+the crossing runs. The crossing runs used the same benches once, outside CI, at ff 85 C 1.08 V,
+ss -40 C 1.32 V, ss -40 C 1.08 V with bcs passives and ff 85 C 1.32 V with wcs passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 32 27
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result
+   * - R1
+     - Passive poles of 1 us peak at 1.29 to 1.32 us at slow_cold, against the 1.3 us limit.
+     - serious
+     - Passive poles from unit counts in ``shaper_net``. They sit at 0.79 us, not the planned 0.91 us,
+       because the buffer's noise filter (A4) adds about 0.12 us.
+     - pulse bench: 0.98 us at tt, 1.21 us at slow_cold, 0.77 us at fast_hot; 0.775 to 1.199 us at the
+       crossings. Met.
+   * - R2
+     - The guarded line raises the peak by 7.6% and the follower gain is 0.88 to 0.95, so fast_hot
+       would exceed 6.5 mV/fC.
+     - serious
+     - Rs set last, at 16 units (314 kOhm), for 5.4 mV/fC at tt. The follower gain is printed on its
+       own.
+     - pulse bench: 5.02 to 5.76 mV/fC over the corners, 5.38 to 5.42 over ten mismatch samples, 4.86
+       to 6.04 at the crossings; follower gain 0.87. Met.
+   * - R3
+     - The op-amp's margin measured in the shaper network alone misses the follower's gate.
+     - serious
+     - ``shaper_loop`` runs on the whole channel with buffer, pad and bias, probed at the op-amp output.
+     - shaper_pm 73.9 to 76.4 degrees; 71.5 degrees or more at the crossings. Met.
+   * - R4
+     - k = Rs/(Rd + Rpz) mixes rppd and rhigh, so a plain Vgs reference would put sh_out on its rail at
+       fast_hot or the pad below the sink at slow_cold.
+     - serious
+     - ``vrefs`` comes from a replica of the shaper's DC path (input-device replica, one rhigh leg, rppd
+       units for Rd and Rs) ending at a node 0.2 V below VDD, so the baseline equals that node.
+     - sh_out rests 0.21 to 0.23 V below VDD at every corner (0.18 to 0.27 V at the crossings); the pad
+       stays at 0.29 V or more at 50 fC (0.26 V at the crossings); inl_mismatch 0.038% at most. Met.
+   * - R5
+     - The noise bench could read its operating point on a rail and report a low ENC.
+     - serious
+     - R4's baseline; the noise bench takes its gain from a transient at the same operating point.
+     - noise bench: ENC 218 to 287 e-, 214 to 290 e- at the crossings. Met.
+   * - R6
+     - A start-up circuit that keeps injecting would pass a reference-current window.
+     - serious
+     - The start-up injection runs through a sense resistor (``kick_p``, ``kick_n``), and the startup bench
+       prints it as a share of the reference (startup_release).
+     - startup: 4.9 to 10.5 uA; release 2e-4% at most. The planted fault ``startup_held_on`` fails
+       startup_release (24% at tt in a development run). Met and caught.
+   * - R7
+     - The noise budget missed input-device flicker, the unshaped op-amp noise and the follower.
+     - serious
+     - Input device 250 x 1 um. The noise bench prints each cell's share, integrated from the device
+       spectra. The op-amp noise above the shaper band is cut by a 1.5 MHz filter in the buffer (A4).
+     - shares at fast_hot: fbnet 70.7%, csa 16.4%, shaper_net 5.8%, bias 4.6%, buffer 1.6%,
+       shaper_amp 0.9%.
+   * - R8
+     - At 50 uA the input drain's Miller term reaches 0.35 to 0.9 pF.
+     - minor
+     - The two-stage CSA holds the input drain with a cascode (gm_casc 4.3 mS at tt).
+     - noise bench: Cgd (1 + gm_in/gm_casc) = 203 fF at tt. Met.
+   * - R9
+     - A lumped CR-RC model misses the guarded line's 7% on the peak.
+     - serious
+     - Not built in this step: the model and its bench are on the pending list.
+     - model bench (pending)
+   * - R10
+     - A 1 ms ramp at a 1 ns step cap costs hours of CPU.
+     - minor
+     - Every transient caps its step at a fixed share of its length (20,000 steps for each ramp).
+     - The whole run took 10 minutes on 8 cores; a startup run takes about 40 s.
+   * - R11
+     - 21 grounded legs leave 0.34 to 0.45% at 12 us; tying the guard to the substrate leaves 6 to 12%.
+     - minor
+     - 22 grounded legs and 28 guarded. The recovery bench keeps the split; a planted fault ties the
+       guard to the substrate.
+     - recovery 0.016 to 0.033%, 0.067% at most over ten mismatch samples. The planted fault
+       ``guard_on_substrate`` fails recovery. Met and caught.
+   * - S1
+     - The CSA output rests at the input device's Vgs, 0.18 V at fast_hot, so a cascoded sink there sits
+       in triode and the charge gain depends on event size.
+     - serious
+     - A single long sink (the first fix tried) has only gm ro of about 40 in this kit, which left the
+       output step at 70 to 82% of Q/Cf. The CSA is now two stages: the input device, its cascode and a
+       PMOS mirror drive a cascoded high-impedance node at a comfortable level, and only an NMOS
+       common-source stage sits at the output.
+     - pulse bench: the CSA step is 4.99 mV/fC at tt against Q/Cf = 5.0; INL 0.035% at most over the
+       corners and 0.038% at the crossings. Fixed.
+   * - S2
+     - The vrefs divider's own noise (about 60 nV/rtHz at 85 C) reaches sh_out with a gain of 2 to 3 and
+       was not in the budget, taking fast_hot over 300 e-.
+     - serious
+     - A filter of 32 rhigh legs (12.8 MOhm) and 12 pF of MIM on ``vrefs``. Its kT/C and the reference's
+       flicker still reach the baseline below 1 kHz, so the bias core devices were made four times
+       larger in area.
+     - noise bench: the bias block's share is 4.6% at fast_hot. Fixed.
+   * - A1
+     - Without the sensor the two-stage CSA's loop has less margin.
+     - minor
+     - None needed: no row covers the bare input, and the loop stays stable.
+     - loop bench: bare-input margin 49.8 to 58.3 degrees, 47.6 degrees at the ss crossing with bcs
+       passives.
+   * - A2
+     - The stage-2 device at the output has little headroom at fast_hot, where the output rests near
+       0.23 V.
+     - minor
+     - Stage 2 runs in moderate inversion at minimum length; its gain loss is covered by stage 1.
+     - CSA development runs: 37 mV of margin at fast_hot; loop gain and INL as above.
+   * - A3
+     - The filtered gate lines of the CSA need time to settle after power-up.
+     - minor
+     - RC chosen for a settling time under 500 us.
+     - CSA development runs: output within 1 mV after 138 to 336 us. The power bench averages from
+       500 us to 600 us after the supply ramp.
+   * - A4
+     - The op-amp's own noise reaches the pad with a noise gain of 1 up to its closed-loop bandwidth,
+       a quarter of the pad noise above 1 MHz.
+     - serious
+     - A 10 kOhm, 10 pF filter between the op-amp and the follower, and a filtered bias line in the
+       op-amp and the buffer. The extra pole costs about 0.12 us of peaking, taken back in R1.
+     - noise bench: shaper_amp and buffer together 2.5% of the pad noise at fast_hot.

@@ -1,0 +1,161 @@
+"""Figures of the lufen-charge benches, computed from the waveforms and spectra the decks write."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+ELECTRON_CHARGE = 1.602176634e-19
+
+
+class MeasureError(ValueError):
+    """A waveform or spectrum that cannot give the figure asked for."""
+
+
+@dataclass
+class Pulse:
+    baseline: float
+    extreme: float
+    amplitude: float
+    peaking: float
+
+
+def _series(x, y, name):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"{name}: abscissa and values differ in shape")
+    if x.size < 3:
+        raise MeasureError(f"{name}: fewer than three points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{name}: values that are not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name}: abscissa does not increase")
+    return x, y
+
+
+def _window(t, start, stop, name):
+    inside = (t >= start) & (t <= stop)
+    if t[0] > start or t[-1] < stop or np.count_nonzero(inside) < 3:
+        raise MeasureError(f"{name}: waveform does not cover {start:g} s to {stop:g} s")
+    return inside
+
+
+def pulse(t, v, t_event, polarity, settle=0.5e-6, span=5e-6):
+    """Baseline, extreme and amplitude of an event's pulse, and its peaking time from t_event.
+
+    polarity is +1 for a pulse that rises from the baseline and -1 for one that falls. The baseline
+    is the mean over `settle` before the event; the pulse is searched for over `span` after it.
+    """
+    if polarity not in (1, -1):
+        raise MeasureError("polarity must be +1 or -1")
+    t, v = _series(t, v, "pulse")
+    before = _window(t, t_event - settle, t_event, "pulse baseline")
+    after = _window(t, t_event, t_event + span, "pulse")
+    baseline = float(np.mean(v[before]))
+
+    deviation = polarity * (v[after] - baseline)
+    index = int(np.argmax(deviation))
+    amplitude = float(deviation[index])
+    if amplitude <= 0:
+        raise MeasureError("pulse: no excursion in the expected direction")
+    times = t[after]
+    if index == deviation.size - 1:
+        raise MeasureError("pulse: still moving at the end of the window")
+    return Pulse(baseline, float(v[after][index]), amplitude, float(times[index] - t_event))
+
+
+def best_fit_inl(charges, amplitudes):
+    """Largest distance from the least-squares line, in percent of the fitted amplitude at the
+    largest charge."""
+    q = np.asarray(charges, dtype=float)
+    a = np.asarray(amplitudes, dtype=float)
+    if q.ndim != 1 or q.shape != a.shape or q.size < 3:
+        raise MeasureError("inl: needs three or more events, each with a charge and an amplitude")
+    if not (np.all(np.isfinite(q)) and np.all(np.isfinite(a))):
+        raise MeasureError("inl: values that are not finite")
+    if np.unique(q).size != q.size:
+        raise MeasureError("inl: a charge appears twice")
+
+    slope, offset = np.polyfit(q, a, 1)
+    full_scale = slope * q.max() + offset
+    if full_scale <= 0:
+        raise MeasureError("inl: fitted full-scale amplitude is not positive")
+    worst = np.max(np.abs(a - (slope * q + offset)))
+    return float(100.0 * worst / full_scale)
+
+
+def residue_pct(t, v, t_event, baseline, amplitude, start=12e-6, stop=60e-6):
+    """Largest deviation from the baseline between start and stop after the event, either sign,
+    in percent of the pulse amplitude."""
+    t, v = _series(t, v, "residue")
+    if amplitude <= 0:
+        raise MeasureError("residue: amplitude must be positive")
+    inside = _window(t, t_event + start, t_event + stop, "residue")
+    return float(100.0 * np.max(np.abs(v[inside] - baseline)) / amplitude)
+
+
+def rms_from_density(frequency, density):
+    """Root of the integral of a noise density squared (V/rtHz) over frequency, trapezoidal."""
+    f, d = _series(frequency, density, "noise")
+    if f[0] <= 0 or np.any(d < 0):
+        raise MeasureError("noise: frequencies must be positive and densities not negative")
+    return float(math.sqrt(np.trapezoid(d * d, f)))
+
+
+def enc_electrons(frequency, density, gain_v_per_c):
+    """Equivalent noise charge: output rms noise over the charge gain, in electrons."""
+    if not gain_v_per_c > 0:
+        raise MeasureError("enc: the charge gain must be positive")
+    return rms_from_density(frequency, density) / gain_v_per_c / ELECTRON_CHARGE
+
+
+def loop_gain(v_driver, v_load, i_probe):
+    """Loop gain from a double injection at one break point.
+
+    The probe is a 0 V source from the driver side to the load side (v_load - v_driver = injected
+    voltage) and a current source into the driver side. v_driver and v_load come from the run with
+    1 V injected; i_probe is the current through the voltage source, from load to driver side, in
+    the run with 1 A injected.
+    """
+    v_driver = np.asarray(v_driver, dtype=complex)
+    v_load = np.asarray(v_load, dtype=complex)
+    i_probe = np.asarray(i_probe, dtype=complex)
+    if np.any(v_load == 0) or np.any(i_probe == 0):
+        raise MeasureError("loop gain: a probe reading is zero")
+    voltage_ratio = -v_driver / v_load
+    current_ratio = -(1 + i_probe) / i_probe
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first unity crossing of a loop gain that starts above one
+    with negative feedback (phase near zero at the lowest frequency)."""
+    f, g = _series(frequency, gain, "phase margin")
+    magnitude = np.abs(g)
+    phase = np.unwrap(np.angle(g))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError("phase margin: the loop is not negative feedback at the lowest frequency")
+    if magnitude[0] <= 1:
+        raise MeasureError("phase margin: loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("phase margin: loop gain never falls below one")
+
+    k = int(below[0])
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = y0 / (y0 - y1)
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    crossing = math.exp(x0 + share * (x1 - x0))
+    return float(180.0 + math.degrees(crossing_phase)), crossing
+
+
+def average(t, values, start, stop):
+    """Time average of a waveform between start and stop, trapezoidal."""
+    t, values = _series(t, values, "average")
+    _window(t, start, stop, "average")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, t, values)], values[inside], [np.interp(stop, t, values)]))
+    return float(np.trapezoid(samples, times) / (stop - start))

@@ -1,0 +1,365 @@
+"""Figures of each bench, from the files its deck wrote in the run folder.
+
+Run as `python3 -m lufen.post BENCH [FOLDER]`; the folder defaults to $SIGNOFF_DIR. Every figure is
+printed as `name = value`. A missing or unreadable file, or a waveform that cannot give a figure,
+ends with an error and a non-zero exit status.
+"""
+
+import math
+import os
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+BOLTZMANN = 1.380649e-23
+
+
+def read_table(path):
+    """Columns of a file that ngspice's wrdata wrote with wr_vecnames and wr_singlescale.
+
+    A complex vector comes as two columns of the same name; it is returned as one complex column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 4:
+        raise MeasureError(f"{path.name}: fewer than three rows")
+    names = lines[0]
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise MeasureError(f"{path.name}: rows and header differ in length")
+    try:
+        rows = np.array([[float(x) for x in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path.name}: unreadable number ({error})") from None
+
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = rows[:, index] + 1j * rows[:, index + 1]
+            index += 2
+        else:
+            columns[name] = rows[:, index]
+            index += 1
+    return columns
+
+
+def read_raw(path):
+    """Vectors of a real ngspice rawfile written with filetype=ascii (one plot). Variable names may
+    hold spaces; a repeated name gets '#2', '#3' and so on."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    lines = path.read_text().splitlines()
+    header = {}
+    names = []
+    index = 0
+    while index < len(lines) and lines[index] != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key] = value.strip()
+        index += 1
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path.name}: no variable or point count") from None
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path.name}: only real rawfiles are read")
+
+    try:
+        start = lines.index("Values:", index)
+    except ValueError:
+        raise MeasureError(f"{path.name}: no values") from None
+    for line in lines[index + 1:start]:
+        fields = line.split("\t")
+        if len(fields) != 4 or fields[0] != "":
+            raise MeasureError(f"{path.name}: unreadable variable line '{line}'")
+        name, copy = fields[2], 1
+        while name in names:
+            copy += 1
+            name = f"{fields[2]}#{copy}"
+        names.append(name)
+    if len(names) != count:
+        raise MeasureError(f"{path.name}: variable list cut short")
+
+    values = [line for line in lines[start + 1:] if line.strip()]
+    if len(values) != count * points:
+        raise MeasureError(f"{path.name}: {len(values)} values where {count * points} were announced")
+    try:
+        data = np.array([float(line.split("\t")[-1]) for line in values]).reshape(points, count)
+    except ValueError:
+        raise MeasureError(f"{path.name}: unreadable value") from None
+    if points < 3:
+        raise MeasureError(f"{path.name}: fewer than three points")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def read_values(path):
+    """Lines of `key value [value ...]`, as the decks echo them; a key may repeat."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    values = defaultdict(list)
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 2:
+            raise MeasureError(f"{path.name} line {number}: no value")
+        try:
+            values[words[0]].extend(float(x) for x in words[1:])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: unreadable value") from None
+    return values
+
+
+def device_spectra(table):
+    """Output noise spectrum of each device in ngspice's noise plot, leaving out the total and the
+    parts of a device (a part's name is its device's name followed by an underscore)."""
+    prefix = "onoise_"
+    names = [name[len(prefix):] for name in table if name.startswith(prefix) and name != "onoise_spectrum"]
+    devices = {}
+    for name in names:
+        if not any(other != name and name.startswith(other + "_") for other in names):
+            devices[name] = table[prefix + name]
+    if not devices:
+        raise MeasureError("noise: no device spectra")
+    return devices
+
+
+def one(values, key):
+    found = values.get(key, [])
+    if len(found) != 1:
+        raise MeasureError(f"bench values: expected one '{key}', found {len(found)}")
+    return found[0]
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column '{name}' (have {', '.join(table)})")
+    return table[name]
+
+
+def check_bias(values, least=1e-6):
+    current = one(values, "iref")
+    if not current > least:
+        raise MeasureError(f"bias did not start: reference current {current:g} A")
+
+
+# figures of each bench
+
+def pulse_figures(folder):
+    values = read_values(folder / "bench.txt")
+    check_bias(values)
+    charge, t_event, vdd = one(values, "charge"), one(values, "t_event"), one(values, "vdd")
+    table = read_table(folder / "pulse.txt")
+    time = column(table, "time")
+    pad = measure.pulse(time, column(table, "v(out)"), t_event, -1)
+    shaper = measure.pulse(time, column(table, "v(xfe.sh_out)"), t_event, -1)
+    csa = measure.pulse(time, column(table, "v(xfe.csa_out)"), t_event, +1, span=2e-6)
+    return {
+        "gain_mv_fc": pad.amplitude * 1e3 / (charge * 1e15),
+        "peaking_us": pad.peaking * 1e6,
+        "follower_gain": pad.amplitude / shaper.amplitude,
+        "csa_step_mv_fc": csa.amplitude * 1e3 / (charge * 1e15),
+        "sh_top_rest_v": vdd - shaper.baseline,
+        "sh_top_peak_v": vdd - shaper.extreme,
+        "out_rest_v": pad.baseline,
+        "out_peak_v": pad.extreme,
+    }
+
+
+def linearity_figures(folder):
+    values = read_values(folder / "bench.txt")
+    check_bias(values)
+    t_event, vdd = one(values, "t_event"), one(values, "vdd")
+    charges = values.get("charge", [])
+    if len(charges) < 3:
+        raise MeasureError("linearity: fewer than three events")
+    amplitudes = []
+    for index in range(len(charges)):
+        table = read_table(folder / f"linearity_{index}.txt")
+        pad = measure.pulse(column(table, "time"), column(table, "v(out)"), t_event, -1)
+        amplitudes.append(pad.amplitude)
+
+    largest = int(np.argmax(charges))
+    table = read_table(folder / f"linearity_{largest}.txt")
+    time = column(table, "time")
+    pad = measure.pulse(time, column(table, "v(out)"), t_event, -1)
+    shaper = measure.pulse(time, column(table, "v(xfe.sh_out)"), t_event, -1)
+    return {
+        "inl_pct": measure.best_fit_inl(charges, amplitudes),
+        "gain_full_scale_mv_fc": pad.amplitude * 1e3 / (charges[largest] * 1e15),
+        "sh_top_rest_v": vdd - shaper.baseline,
+        "sh_top_peak_v": vdd - shaper.extreme,
+        "out_rest_v": pad.baseline,
+        "out_peak_v": pad.extreme,
+    }
+
+
+def recovery_figures(folder):
+    values = read_values(folder / "bench.txt")
+    check_bias(values)
+    t_event = one(values, "t_event")
+    table = read_table(folder / "recovery.txt")
+    time, pad = column(table, "time"), column(table, "v(out)")
+    event = measure.pulse(time, pad, t_event, -1)
+    return {
+        "residue_pct": measure.residue_pct(time, pad, t_event, event.baseline, event.amplitude),
+        "peak_mv": event.amplitude * 1e3,
+    }
+
+
+BLOCKS = {"xcsa": "csa", "xfb": "fbnet", "xshaper.xnet": "shaper_net", "xshaper.xamp": "shaper_amp",
+          "xbuf": "buffer", "xbias": "bias"}
+
+
+def block_of(source):
+    """The cell that a noise source of ngspice's summary belongs to, by its instance path."""
+    name = source.lower()
+    for instance, cell in BLOCKS.items():
+        if f"xfe.{instance}." in name:
+            return cell
+    return "bench"
+
+
+def noise_figures(folder):
+    values = read_values(folder / "bench.txt")
+    check_bias(values)
+    charge, t_event = one(values, "charge"), one(values, "t_event")
+    table = read_table(folder / "noise_pulse.txt")
+    pad = measure.pulse(column(table, "time"), column(table, "v(out)"), t_event, -1)
+    gain = pad.amplitude / charge
+
+    spectra = read_raw(folder / "noise.raw")
+    frequency = column(spectra, "frequency")
+    figures = {"enc_e": measure.enc_electrons(frequency, column(spectra, "onoise_spectrum"), gain)}
+
+    shares = defaultdict(float)
+    for device, density in device_spectra(spectra).items():
+        shares[block_of(device)] += measure.rms_from_density(frequency, density) ** 2
+    total = sum(shares.values())
+    expected = measure.rms_from_density(frequency, column(spectra, "onoise_spectrum")) ** 2
+    if not abs(total - expected) <= 0.01 * expected:
+        raise MeasureError("noise: the device spectra do not add up to the output noise")
+    for block, power in sorted(shares.items()):
+        figures[f"share_{block}_pct"] = 100.0 * power / total
+
+    device = read_values(folder / "csa_op.txt")
+    cgd, gm_in, gm_casc = one(device, "cgd_in"), one(device, "gm_in"), one(device, "gm_casc")
+    if not (cgd > 0 and gm_in > 0 and gm_casc > 0):
+        raise MeasureError("noise: CSA operating point figures must be positive")
+    figures.update({"cgd_in_ff": cgd * 1e15, "gm_in_ms": gm_in * 1e3, "gm_casc_ms": gm_casc * 1e3,
+                    "miller_ff": cgd * (1 + gm_in / gm_casc) * 1e15})
+
+    check = read_values(folder / "rhigh_check.txt")
+    kelvin = one(check, "temp") + 273.15
+    expected = math.sqrt(4 * BOLTZMANN * kelvin * one(check, "resistance"))
+    figures["rhigh_noise_ratio"] = one(check, "density") / expected
+    return figures
+
+
+def _margin(folder, stem):
+    voltages = read_table(folder / f"{stem}_v.txt")
+    currents = read_table(folder / f"{stem}_i.txt")
+    frequency = np.real(column(voltages, "frequency"))
+    if not np.allclose(frequency, np.real(column(currents, "frequency"))):
+        raise MeasureError(f"{stem}: the two runs have different frequencies")
+    gain = measure.loop_gain(column(voltages, "v(probe_driver)"), column(voltages, "v(probe_load)"),
+                             column(currents, "i(vprobe)"))
+    return measure.phase_margin(frequency, gain)
+
+
+def loop_figures(folder):
+    check_bias(read_values(folder / "bench.txt"))
+    margin, crossing = _margin(folder, "loop_sensor")
+    bare, bare_crossing = _margin(folder, "loop_bare")
+    return {"pm_deg": margin, "unity_mhz": crossing / 1e6,
+            "pm_bare_deg": bare, "unity_bare_mhz": bare_crossing / 1e6}
+
+
+def shaper_loop_figures(folder):
+    check_bias(read_values(folder / "bench.txt"))
+    margin, crossing = _margin(folder, "shaper_loop")
+    return {"pm_deg": margin, "unity_mhz": crossing / 1e6}
+
+
+def _settled(table, start, stop, sense_ohm):
+    time = column(table, "time")
+    reference = measure.average(time, column(table, "i(vmon)"), start, stop)
+    kick_volts = column(table, "v(xfe.xbias.kick_p)") - column(table, "v(xfe.xbias.kick_n)")
+    kick = measure.average(time, kick_volts, start, stop) / sense_ohm
+    return reference, abs(kick)
+
+
+def startup_figures(folder):
+    values = read_values(folder / "bench.txt")
+    sense_ohm = one(values, "kick_sense_ohm")
+    results = []
+    for ramp in ("fast", "slow"):
+        stop = one(values, f"{ramp}_stop")
+        results.append(_settled(read_table(folder / f"startup_{ramp}.txt"),
+                                stop - one(values, "settle_window"), stop, sense_ohm))
+    references = [reference for reference, _ in results]
+    if min(references) <= 0:
+        # no share of a dead reference: the release row goes without its figure and fails
+        return {"iref_ua": min(references) * 1e6}
+    return {
+        "iref_ua": min(references) * 1e6,
+        "kick_pct": max(100.0 * kick / reference for reference, kick in results),
+        "iref_fast_ua": references[0] * 1e6,
+        "iref_slow_ua": references[1] * 1e6,
+    }
+
+
+def power_figures(folder):
+    values = read_values(folder / "bench.txt")
+    table = read_table(folder / "power.txt")
+    time, window = column(table, "time"), (one(values, "quiet_start"), one(values, "quiet_stop"))
+    check_bias({"iref": [measure.average(time, column(table, "i(vmon)"), *window)]})
+    current = measure.average(time, -column(table, "i(vdd)"), *window)
+    return {"supply_mw": one(values, "vdd") * current * 1e3, "supply_ua": current * 1e6}
+
+
+BENCHES = {
+    "pulse": pulse_figures,
+    "linearity": linearity_figures,
+    "recovery": recovery_figures,
+    "noise": noise_figures,
+    "loop": loop_figures,
+    "shaper_loop": shaper_loop_figures,
+    "startup": startup_figures,
+    "power": power_figures,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES or len(argv) > 2:
+        print(f"usage: python3 -m lufen.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1]) if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("lufen.post: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasureError as error:
+        print(f"lufen.post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"lufen.post {argv[0]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

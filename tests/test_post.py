@@ -1,0 +1,356 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lufen import post
+from lufen.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_table(path, columns):
+    """A file as ngspice's wrdata writes it with wr_vecnames and wr_singlescale."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = np.column_stack(data)
+    text = " " + " ".join(f"{n:<15}" for n in names) + "\n"
+    text += "".join(" " + " ".join(f"{x: .8e}" for x in row) + " \n" for row in rows)
+    Path(path).write_text(text)
+
+
+def write_values(path, lines):
+    Path(path).write_text("".join(f"{key} {value}\n" for key, value in lines))
+
+
+def cr_rc(t, t_event, tau, height, baseline, polarity):
+    x = np.clip(t - t_event, 0, None)
+    return baseline + polarity * height * (x / tau) * np.exp(1 - x / tau)
+
+
+TIME = np.linspace(0, 8e-6, 16001)
+
+
+# file readers
+
+def test_read_table_joins_complex_columns(tmp_path):
+    write_table(tmp_path / "a.txt", {"frequency": [1.0, 2.0, 3.0], "v(x)": np.array([1 + 2j, 3 - 1j, 0.5j])})
+    table = post.read_table(tmp_path / "a.txt")
+    assert np.allclose(table["v(x)"], [1 + 2j, 3 - 1j, 0.5j])
+    assert np.allclose(table["frequency"], [1, 2, 3])
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time v(out)\n 0 1\n 1 2\n", "fewer than three rows"),
+    (" time v(out)\n 0 1\n 1 2\n 2 x\n", "unreadable number"),
+    (" time v(out)\n 0 1\n 1 2\n 2 3 4\n", "differ in length"),
+])
+def test_read_table_refuses_garbled_files(tmp_path, text, message):
+    (tmp_path / "a.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        post.read_table(tmp_path / "a.txt")
+
+
+def test_read_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        post.read_table(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("text", ["iref\n", "iref 1u\n", "iref 1e-6 x\n"])
+def test_read_values_refuses_garbled_lines(tmp_path, text):
+    (tmp_path / "b.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        post.read_values(tmp_path / "b.txt")
+
+
+def test_one_value_must_be_there_once(tmp_path):
+    write_values(tmp_path / "b.txt", [("charge", 1e-15), ("charge", 2e-15)])
+    values = post.read_values(tmp_path / "b.txt")
+    assert values["charge"] == [1e-15, 2e-15]
+    with pytest.raises(MeasureError, match="expected one 'charge'"):
+        post.one(values, "charge")
+    with pytest.raises(MeasureError, match="expected one 'vdd'"):
+        post.one(values, "vdd")
+
+
+def write_raw(path, vectors):
+    """A real ngspice rawfile in ascii, one plot."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    text = ("Title: test\nDate: today\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: {points}\nVariables:\n")
+    text += "".join(f"\t{i}\t{name.split('#')[0]}\tvoltage-density\n" for i, name in enumerate(names))
+    text += "Values:\n"
+    for point in range(points):
+        for i, name in enumerate(names):
+            text += (f" {point}" if i == 0 else "") + f"\t{vectors[name][point]:.15e}\n"
+        text += "\n"
+    Path(path).write_text(text)
+
+
+def test_read_raw_keeps_names_with_spaces_and_repeats(tmp_path):
+    write_raw(tmp_path / "n.raw", {"frequency": [1.0, 2.0, 3.0], "a_body thermal noise": [1.0, 2.0, 3.0],
+                                   "a_flicker": [4.0, 5.0, 6.0], "a_flicker#2": [7.0, 8.0, 9.0]})
+    table = post.read_raw(tmp_path / "n.raw")
+    assert list(table) == ["frequency", "a_body thermal noise", "a_flicker", "a_flicker#2"]
+    assert np.allclose(table["a_flicker#2"], [7, 8, 9])
+    assert np.allclose(table["a_body thermal noise"], [1, 2, 3])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("No. Points: 3", "No. Points: 4"), "values where"),
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "only real"),
+    (lambda text: text.replace("\t1\ta\tvoltage-density\n", ""), "cut short"),
+    (lambda text: text.replace("2.000000000000000e+00", "2.0x"), "unreadable value"),
+    (lambda text: text.replace("No. Variables: 2\n", ""), "no variable or point count"),
+])
+def test_read_raw_refuses_damaged_files(tmp_path, damage, message):
+    write_raw(tmp_path / "n.raw", {"frequency": [1.0, 2.0, 3.0], "a": [1.0, 2.0, 3.0]})
+    (tmp_path / "n.raw").write_text(damage((tmp_path / "n.raw").read_text()))
+    with pytest.raises(MeasureError, match=message):
+        post.read_raw(tmp_path / "n.raw")
+
+
+def test_device_spectra_leave_out_total_and_parts():
+    flat = np.ones(3)
+    table = {
+        "frequency": flat, "onoise_spectrum": flat, "inoise_spectrum": flat,
+        "onoise_n.xfe.xcsa.xm1.nsg13_lv_nmos": 3 * flat,
+        "onoise_n.xfe.xcsa.xm1.nsg13_lv_nmos_flicker": flat,
+        "onoise_n.xfe.xcsa.xm1.nsg13_lv_nmos_flicker#2": flat,
+        "onoise_n.xfe.xfb.xrg[3].nr1": 4 * flat,
+        "onoise_n.xfe.xfb.xrg[3].nr1_body thermal noise": flat,
+        "onoise_n.xfe.xshaper.xamp.xm1.nsg13_lv_nmos": flat,
+    }
+    devices = post.device_spectra(table)
+    assert list(devices) == ["n.xfe.xcsa.xm1.nsg13_lv_nmos", "n.xfe.xfb.xrg[3].nr1",
+                             "n.xfe.xshaper.xamp.xm1.nsg13_lv_nmos"]
+    assert [post.block_of(name) for name in devices] == ["csa", "fbnet", "shaper_amp"]
+
+
+def test_device_spectra_need_a_device():
+    with pytest.raises(MeasureError, match="no device spectra"):
+        post.device_spectra({"frequency": np.ones(3), "onoise_spectrum": np.ones(3)})
+
+
+# figures of the benches, from files with known answers
+
+def pulse_run(folder, iref=8e-6):
+    write_values(folder / "bench.txt", [("iref", iref), ("vdd", 1.2), ("charge", 10e-15), ("t_event", 2e-6)])
+    write_table(folder / "pulse.txt", {
+        "time": TIME,
+        "v(out)": cr_rc(TIME, 2e-6, 0.95e-6, 0.054, 0.55, -1),
+        "v(xfe.sh_out)": cr_rc(TIME, 2e-6, 0.95e-6, 0.060, 1.0, -1),
+        "v(xfe.csa_out)": 0.24 + 0.05 * (TIME > 2e-6) * np.exp(-np.clip(TIME - 2e-6, 0, None) / 4e-6),
+    })
+
+
+def test_pulse_figures(tmp_path):
+    pulse_run(tmp_path)
+    figures = post.pulse_figures(tmp_path)
+    assert figures["gain_mv_fc"] == pytest.approx(5.4, rel=1e-4)
+    assert figures["peaking_us"] == pytest.approx(0.95, abs=1e-3)
+    assert figures["follower_gain"] == pytest.approx(0.9, rel=1e-4)
+    assert figures["csa_step_mv_fc"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["sh_top_rest_v"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["sh_top_peak_v"] == pytest.approx(0.26, abs=1e-5)
+    assert figures["out_rest_v"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["out_peak_v"] == pytest.approx(0.496, abs=1e-5)
+
+
+def test_pulse_figures_refuse_a_dead_bias(tmp_path):
+    pulse_run(tmp_path, iref=2e-9)
+    with pytest.raises(MeasureError, match="bias did not start"):
+        post.pulse_figures(tmp_path)
+
+
+def test_pulse_figures_refuse_a_pad_pulse_of_the_wrong_sign(tmp_path):
+    pulse_run(tmp_path)
+    table = post.read_table(tmp_path / "pulse.txt")
+    table["v(out)"] = 1.1 - table["v(out)"]
+    write_table(tmp_path / "pulse.txt", table)
+    with pytest.raises(MeasureError, match="expected direction"):
+        post.pulse_figures(tmp_path)
+
+
+def linearity_run(folder, charges, bump_index):
+    lines = [("iref", 8e-6), ("vdd", 1.2), ("t_event", 2e-6)]
+    for index, charge in enumerate(charges):
+        height = 5.4e12 * charge * (1.005 if index == bump_index else 1.0)
+        write_table(folder / f"linearity_{index}.txt", {
+            "time": TIME,
+            "v(out)": cr_rc(TIME, 2e-6, 0.95e-6, height, 0.55, -1),
+            "v(xfe.sh_out)": cr_rc(TIME, 2e-6, 0.95e-6, height / 0.9, 1.0, -1),
+        })
+        lines.append(("charge", charge))
+    write_values(folder / "bench.txt", lines)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_linearity_figures_in_either_order_of_events(tmp_path, order):
+    charges = (np.array([0.5, 1, 2, 5, 10, 20, 30, 40, 50]) * 1e-15)[::order]
+    bump = 6 if order == 1 else 2
+    linearity_run(tmp_path, charges, bump)
+    amplitudes = 5.4e12 * charges * np.where(np.arange(9) == bump, 1.005, 1.0)
+    slope, offset = np.polyfit(charges, amplitudes, 1)
+    expected = 100 * np.max(np.abs(amplitudes - slope * charges - offset)) / (slope * 50e-15 + offset)
+    figures = post.linearity_figures(tmp_path)
+    assert figures["inl_pct"] == pytest.approx(expected, rel=1e-3)
+    assert 0.2 < figures["inl_pct"] < 0.3
+    assert figures["out_peak_v"] == pytest.approx(0.55 - 0.27, abs=1e-5)
+    assert figures["sh_top_peak_v"] == pytest.approx(0.2 + 0.3, abs=1e-5)
+
+
+def test_linearity_needs_every_event_file(tmp_path):
+    linearity_run(tmp_path, np.array([1, 2, 5, 10]) * 1e-15, None)
+    (tmp_path / "linearity_2.txt").unlink()
+    with pytest.raises(MeasureError, match="linearity_2.txt: missing"):
+        post.linearity_figures(tmp_path)
+
+
+def test_recovery_figures(tmp_path):
+    t = np.linspace(0, 64e-6, 32001)
+    v = cr_rc(t, 2e-6, 0.95e-6, 0.27, 0.55, -1) + 0.0027 * np.exp(-(t - 2e-6) / 20e-6) * (t > 2e-6)
+    write_values(tmp_path / "bench.txt", [("iref", 8e-6), ("t_event", 2e-6)])
+    write_table(tmp_path / "recovery.txt", {"time": t, "v(out)": v})
+    figures = post.recovery_figures(tmp_path)
+    # the slow tail is 1% of the peak at the event and e^(-12/20) of that at 12 us
+    assert figures["residue_pct"] == pytest.approx(100 * 0.0027 * math.exp(-0.6) / 0.27, rel=2e-2)
+
+
+def test_recovery_refuses_a_short_run(tmp_path):
+    t = np.linspace(0, 40e-6, 4001)
+    write_values(tmp_path / "bench.txt", [("iref", 8e-6), ("t_event", 2e-6)])
+    write_table(tmp_path / "recovery.txt", {"time": t, "v(out)": cr_rc(t, 2e-6, 0.95e-6, 0.27, 0.55, -1)})
+    with pytest.raises(MeasureError, match="does not cover"):
+        post.recovery_figures(tmp_path)
+
+
+def test_noise_figures(tmp_path):
+    write_values(tmp_path / "bench.txt", [("iref", 8e-6), ("charge", 10e-15), ("t_event", 2e-6)])
+    write_table(tmp_path / "noise_pulse.txt", {"time": TIME, "v(out)": cr_rc(TIME, 2e-6, 0.95e-6, 0.05, 0.55, -1)})
+    frequency = np.linspace(1, 1e6 + 1, 10001)
+    flat = np.ones_like(frequency)
+    write_raw(tmp_path / "noise.raw", {
+        "frequency": frequency,
+        "onoise_spectrum": 200e-6 / 1e3 * flat,
+        "inoise_spectrum": flat,
+        "onoise_n.xfe.xfb.xrg[0].nr1": 160e-6 / 1e3 * flat,
+        "onoise_n.xfe.xcsa.xm1.nsg13_lv_nmos": 120e-6 / 1e3 * flat,
+        "onoise_n.xfe.xcsa.xm1.nsg13_lv_nmos_idid": 100e-6 / 1e3 * flat,
+    })
+    density = math.sqrt(4 * post.BOLTZMANN * 300.15 * 400e3)
+    write_values(tmp_path / "rhigh_check.txt", [("temp", 27), ("resistance", 400e3), ("density", 1.02 * density)])
+    write_values(tmp_path / "csa_op.txt", [("cgd_in", 100e-15), ("gm_in", 4e-3), ("gm_casc", 2e-3)])
+    figures = post.noise_figures(tmp_path)
+    # the cascode halves the input's gm, so the drain swings twice the gate: Cgd (1 + 2)
+    assert figures["miller_ff"] == pytest.approx(300.0, rel=1e-9)
+    assert figures["cgd_in_ff"] == pytest.approx(100.0, rel=1e-9)
+    # 200 uV rms behind 5 mV/fC is 40 aC, 249.7 electrons
+    assert figures["enc_e"] == pytest.approx(249.66, rel=1e-3)
+    assert figures["share_fbnet_pct"] == pytest.approx(64.0, rel=1e-9)
+    assert figures["share_csa_pct"] == pytest.approx(36.0, rel=1e-9)
+    assert figures["rhigh_noise_ratio"] == pytest.approx(1.02, rel=1e-9)
+
+
+def test_noise_figures_refuse_sources_that_miss_the_total(tmp_path):
+    test_noise_figures(tmp_path)
+    table = post.read_raw(tmp_path / "noise.raw")
+    del table["onoise_n.xfe.xcsa.xm1.nsg13_lv_nmos"]
+    write_raw(tmp_path / "noise.raw", table)
+    with pytest.raises(MeasureError, match="do not add up"):
+        post.noise_figures(tmp_path)
+
+
+def test_noise_figures_refuse_a_negative_transconductance(tmp_path):
+    test_noise_figures(tmp_path)
+    write_values(tmp_path / "csa_op.txt", [("cgd_in", 100e-15), ("gm_in", 4e-3), ("gm_casc", -2e-3)])
+    with pytest.raises(MeasureError, match="must be positive"):
+        post.noise_figures(tmp_path)
+
+
+def startup_run(folder, references, kicks):
+    lines = [("kick_sense_ohm", 50e3), ("fast_stop", 300e-6), ("slow_stop", 1.3e-3), ("settle_window", 50e-6)]
+    write_values(folder / "bench.txt", lines)
+    for ramp, stop, reference, kick in zip(("fast", "slow"), (300e-6, 1.3e-3), references, kicks):
+        t = np.linspace(0, stop, 2001)
+        write_table(folder / f"startup_{ramp}.txt", {
+            "time": t, "i(vmon)": np.full_like(t, reference),
+            "v(xfe.xbias.kick_p)": np.full_like(t, 0.5 + kick * 50e3),
+            "v(xfe.xbias.kick_n)": np.full_like(t, 0.5),
+        })
+
+
+@pytest.mark.parametrize("references, kicks, iref, kick", [
+    ((8e-6, 6e-6), (40e-9, 12e-9), 6.0, 0.5),
+    ((6e-6, 8e-6), (12e-9, 40e-9), 6.0, 0.5),
+])
+def test_startup_takes_the_smaller_current_and_the_larger_kick(tmp_path, references, kicks, iref, kick):
+    startup_run(tmp_path, references, kicks)
+    figures = post.startup_figures(tmp_path)
+    assert figures["iref_ua"] == pytest.approx(iref, rel=1e-9)
+    assert figures["kick_pct"] == pytest.approx(kick, rel=1e-6)
+
+
+def test_startup_with_a_dead_reference_gives_no_kick_figure(tmp_path):
+    startup_run(tmp_path, (8e-6, 0.0), (40e-9, 0.0))
+    figures = post.startup_figures(tmp_path)
+    assert figures == {"iref_ua": 0.0}
+
+
+def test_power_figures(tmp_path):
+    t = np.linspace(0, 600e-6, 6001)
+    supply = -np.where(t < 100e-6, 1e-3, 450e-6)
+    write_values(tmp_path / "bench.txt", [("vdd", 1.2), ("quiet_start", 500e-6), ("quiet_stop", 600e-6)])
+    write_table(tmp_path / "power.txt", {"time": t, "i(vdd)": supply, "i(vmon)": np.full_like(t, 8e-6)})
+    assert post.power_figures(tmp_path)["supply_mw"] == pytest.approx(0.54, rel=1e-9)
+
+
+# the probe arithmetic against the simulator, on a loop with a known margin
+
+@pytest.fixture
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH")
+    return path
+
+
+def test_double_injection_on_a_simulated_two_pole_loop(tmp_path, ngspice):
+    subprocess.run([ngspice, "-b", str(CASES / "two_pole_loop.sp")], cwd=tmp_path, check=True,
+                   capture_output=True)
+    margin, crossing = post._margin(tmp_path, "two_pole")
+    assert margin == pytest.approx(45.0, abs=0.2)
+    assert crossing == pytest.approx(10e6, rel=1e-2)
+
+
+# the command
+
+def test_main_prints_figures(tmp_path, capsys):
+    pulse_run(tmp_path)
+    assert post.main(["pulse", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "gain_mv_fc = 5.4\n" in out
+    assert "peaking_us = 0.95\n" in out
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    pulse_run(tmp_path)
+    (tmp_path / "pulse.txt").unlink()
+    assert post.main(["pulse", str(tmp_path)]) == 1
+    assert "pulse.txt: missing" in capsys.readouterr().err
+
+
+def test_main_refuses_an_unknown_bench_and_folder(tmp_path):
+    assert post.main(["nothing", str(tmp_path)]) == 2
+    assert post.main(["pulse", str(tmp_path / "absent")]) == 2
