@@ -14,7 +14,7 @@ Vdd vdd 0 {vdd}
 Vmon vdd imon 0
 xfe vdd 0 in out imon frontend
 
-.save v(out) v(xfe.sh_out) i(vmon) v(vdd)
+.save v(out) v(xfe.sh_out) v(xfe.csa_out) i(vmon) v(vdd)
 
 .control
 set wr_singlescale
@@ -34,7 +34,7 @@ foreach index 0 1 2 3 4 5 6 7 8
   echo "charge $&charge" >> bench.txt
   alter @ievent[pulse] = [ 0 $&level $&const.start 1n 1n 9n 1 ]
   tran 0.5n 8u 0 0.5n
-  wrdata linearity_{$index}.txt v(out) v(xfe.sh_out)
+  wrdata linearity_{$index}.txt v(out) v(xfe.sh_out) v(xfe.csa_out)
   destroy
 end
 .endc

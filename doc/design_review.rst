@@ -98,7 +98,8 @@ ss -40 C 1.32 V, ss -40 C 1.08 V with bcs passives and ff 85 C 1.32 V with wcs p
        output step at 70 to 82% of Q/Cf. The CSA is now two stages: the input device, its cascode and a
        PMOS mirror drive a cascoded high-impedance node at a comfortable level, and only an NMOS
        common-source stage sits at the output.
-     - pulse bench: the CSA step is 4.99 mV/fC at tt against Q/Cf = 5.0; INL 0.035% at most over the
+     - csa_gain_spread, a row of the project's own: the CSA's step per fC at 50 fC differs from that at
+       10 fC by 0.034% at most (the first cut's single sink gave 4%); INL 0.035% at most over the
        corners and 0.038% at the crossings. Fixed.
    * - S2
      - The vrefs divider's own noise (about 60 nV/rtHz at 85 C) reaches sh_out with a gain of 2 to 3 and
@@ -107,7 +108,8 @@ ss -40 C 1.32 V, ss -40 C 1.08 V with bcs passives and ff 85 C 1.32 V with wcs p
      - A filter of 32 rhigh legs (12.8 MOhm) and 12 pF of MIM on ``vrefs``. Its kT/C and the reference's
        flicker still reach the baseline below 1 kHz, so the bias core devices were made four times
        larger in area.
-     - noise bench: the bias block's share is 4.6% at fast_hot. Fixed.
+     - bias_noise_share, a row of the project's own: the bias block's share of the pad noise power is
+       4.6 to 7.8% against 10%. Fixed.
    * - A1
      - Without the sensor the two-stage CSA's loop has less margin.
      - minor

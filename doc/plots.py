@@ -17,6 +17,14 @@ CORNERS = ("slow_cold", "tt", "fast_hot")
 OUT = Path(__file__).resolve().parent
 
 
+def finish(figure, axes, name):
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=80)
+
+
 def pulses(spec):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
@@ -28,11 +36,7 @@ def pulses(spec):
     axes[0].set(xlabel="time (us)", ylabel="pad (V)", title="10 fC event")
     axes[1].set(xlabel="time (us)", ylabel="share of the peak (%)", title="50 fC event, tail", ylim=(-0.5, 0.5))
     axes[1].axvline(14, color="grey", linestyle=":")
-    for axis in axes:
-        axis.grid(True)
-        axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "pulse.png", dpi=80)
+    finish(figure, axes, "pulse.png")
 
 
 def noise(spec):
@@ -41,10 +45,7 @@ def noise(spec):
         spectra = read_raw(spec / "noise" / corner / "noise.raw")
         axis.loglog(spectra["frequency"], spectra["onoise_spectrum"] * 1e9, label=corner)
     axis.set(xlabel="frequency (Hz)", ylabel="pad noise (nV/rtHz)", title="Noise at the pad", xlim=(1, 1e8))
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "noise.png", dpi=80)
+    finish(figure, [axis], "noise.png")
 
 
 def linearity(spec):
@@ -62,10 +63,7 @@ def linearity(spec):
         full_scale = slope * charges.max() + offset
         axis.plot(charges * 1e15, 100 * (amplitudes - slope * charges - offset) / full_scale, "o-", label=corner)
     axis.set(xlabel="charge (fC)", ylabel="deviation (% of full scale)", title="Peak amplitude against the fit")
-    axis.grid(True)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "linearity.png", dpi=80)
+    finish(figure, [axis], "linearity.png")
 
 
 if __name__ == "__main__":

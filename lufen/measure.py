@@ -65,6 +65,25 @@ def pulse(t, v, t_event, polarity, settle=0.5e-6, span=5e-6):
     return Pulse(baseline, float(v[after][index]), amplitude, float(times[index] - t_event))
 
 
+def decay_step(t, v, t_event, start=0.3e-6, stop=2e-6, settle=0.5e-6):
+    """Height of a step that decays exponentially, extrapolated back to t_event from a fit of its
+    logarithm between start and stop after the event; returns (height, time constant).
+
+    Reading the step this way leaves out what settles within `start` (slewing, overshoot), so the
+    height is the charge the amplifier delivered over its feedback capacitance.
+    """
+    t, v = _series(t, v, "step")
+    before = _window(t, t_event - settle, t_event, "step baseline")
+    inside = _window(t, t_event + start, t_event + stop, "step")
+    excess = v[inside] - np.mean(v[before])
+    if np.any(excess <= 0):
+        raise MeasureError("step: the waveform is not above its baseline over the fit")
+    slope, intercept = np.polyfit(t[inside] - t_event, np.log(excess), 1)
+    if slope >= 0:
+        raise MeasureError("step: the waveform does not decay")
+    return float(math.exp(intercept)), float(-1.0 / slope)
+
+
 def best_fit_inl(charges, amplitudes):
     """Largest distance from the least-squares line, in percent of the fitted amplitude at the
     largest charge."""

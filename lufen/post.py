@@ -17,6 +17,7 @@ from . import measure
 from .measure import MeasureError
 
 BOLTZMANN = 1.380649e-23
+REFERENCE_CHARGE = 10e-15
 
 
 def read_table(path):
@@ -152,6 +153,12 @@ def check_bias(values, least=1e-6):
         raise MeasureError(f"bias did not start: reference current {current:g} A")
 
 
+def headroom(vdd, shaper, pad):
+    """Room under the supply at sh_out and above ground at the pad, at rest and at the pulse extreme."""
+    return {"sh_top_rest_v": vdd - shaper.baseline, "sh_top_peak_v": vdd - shaper.extreme,
+            "out_rest_v": pad.baseline, "out_peak_v": pad.extreme}
+
+
 # figures of each bench
 
 def pulse_figures(folder):
@@ -162,16 +169,13 @@ def pulse_figures(folder):
     time = column(table, "time")
     pad = measure.pulse(time, column(table, "v(out)"), t_event, -1)
     shaper = measure.pulse(time, column(table, "v(xfe.sh_out)"), t_event, -1)
-    csa = measure.pulse(time, column(table, "v(xfe.csa_out)"), t_event, +1, span=2e-6)
+    csa_step, _ = measure.decay_step(time, column(table, "v(xfe.csa_out)"), t_event)
     return {
         "gain_mv_fc": pad.amplitude * 1e3 / (charge * 1e15),
         "peaking_us": pad.peaking * 1e6,
         "follower_gain": pad.amplitude / shaper.amplitude,
-        "csa_step_mv_fc": csa.amplitude * 1e3 / (charge * 1e15),
-        "sh_top_rest_v": vdd - shaper.baseline,
-        "sh_top_peak_v": vdd - shaper.extreme,
-        "out_rest_v": pad.baseline,
-        "out_peak_v": pad.extreme,
+        "csa_step_mv_fc": csa_step * 1e3 / (charge * 1e15),
+        **headroom(vdd, shaper, pad),
     }
 
 
@@ -182,24 +186,29 @@ def linearity_figures(folder):
     charges = values.get("charge", [])
     if len(charges) < 3:
         raise MeasureError("linearity: fewer than three events")
-    amplitudes = []
-    for index in range(len(charges)):
-        table = read_table(folder / f"linearity_{index}.txt")
-        pad = measure.pulse(column(table, "time"), column(table, "v(out)"), t_event, -1)
-        amplitudes.append(pad.amplitude)
-
     largest = int(np.argmax(charges))
-    table = read_table(folder / f"linearity_{largest}.txt")
-    time = column(table, "time")
-    pad = measure.pulse(time, column(table, "v(out)"), t_event, -1)
-    shaper = measure.pulse(time, column(table, "v(xfe.sh_out)"), t_event, -1)
+    found = np.nonzero(np.isclose(charges, REFERENCE_CHARGE, rtol=1e-6, atol=0))[0]
+    if found.size != 1:
+        raise MeasureError("linearity: no 10 fC event to hold the CSA step against")
+    reference_index = int(found[0])
+    amplitudes, csa_gain = [], {}
+    for index, charge in enumerate(charges):
+        table = read_table(folder / f"linearity_{index}.txt")
+        time = column(table, "time")
+        pad = measure.pulse(time, column(table, "v(out)"), t_event, -1)
+        amplitudes.append(pad.amplitude)
+        if index == largest:
+            full_scale = pad
+            shaper = measure.pulse(time, column(table, "v(xfe.sh_out)"), t_event, -1)
+        if index in (largest, reference_index):
+            step, _ = measure.decay_step(time, column(table, "v(xfe.csa_out)"), t_event)
+            csa_gain[index] = step / charge
+    reference = csa_gain[reference_index]
     return {
         "inl_pct": measure.best_fit_inl(charges, amplitudes),
-        "gain_full_scale_mv_fc": pad.amplitude * 1e3 / (charges[largest] * 1e15),
-        "sh_top_rest_v": vdd - shaper.baseline,
-        "sh_top_peak_v": vdd - shaper.extreme,
-        "out_rest_v": pad.baseline,
-        "out_peak_v": pad.extreme,
+        "gain_full_scale_mv_fc": full_scale.amplitude * 1e3 / (charges[largest] * 1e15),
+        "csa_gain_spread_pct": 100.0 * abs(csa_gain[largest] - reference) / reference,
+        **headroom(vdd, shaper, full_scale),
     }
 
 

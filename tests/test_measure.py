@@ -55,6 +55,38 @@ def test_pulse_rejects_values_that_are_not_finite(bad):
         measure.pulse(t, v, 2e-6, -1)
 
 
+# decaying step
+
+def test_decay_step_reads_height_and_time_constant():
+    t = np.linspace(0, 8e-6, 16001)
+    v = 0.24 + 0.05 * (t > 2e-6) * np.exp(-np.clip(t - 2e-6, 0, None) / 4e-6)
+    height, constant = measure.decay_step(t, v, 2e-6)
+    assert height == pytest.approx(0.05, rel=1e-6)
+    assert constant == pytest.approx(4e-6, rel=1e-6)
+
+
+def test_decay_step_leaves_out_an_early_overshoot():
+    t = np.linspace(0, 8e-6, 16001)
+    x = np.clip(t - 2e-6, 0, None)
+    v = 0.24 + (t > 2e-6) * (0.25 * np.exp(-x / 4e-6) + 0.0125 * np.exp(-x / 20e-9))
+    height, _ = measure.decay_step(t, v, 2e-6)
+    assert height == pytest.approx(0.25, rel=1e-6)
+
+
+def test_decay_step_refuses_a_falling_step():
+    t = np.linspace(0, 8e-6, 16001)
+    v = 0.24 - 0.05 * (t > 2e-6) * np.exp(-np.clip(t - 2e-6, 0, None) / 4e-6)
+    with pytest.raises(MeasureError, match="not above its baseline"):
+        measure.decay_step(t, v, 2e-6)
+
+
+def test_decay_step_refuses_a_rising_ramp():
+    t = np.linspace(0, 8e-6, 16001)
+    v = 0.24 + 0.01 * (t > 2e-6) * (1 + np.clip(t - 2e-6, 0, None) / 1e-6)
+    with pytest.raises(MeasureError, match="does not decay"):
+        measure.decay_step(t, v, 2e-6)
+
+
 # integral non-linearity
 
 def test_inl_of_one_raised_point():

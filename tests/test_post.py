@@ -183,7 +183,11 @@ def test_pulse_figures_refuse_a_pad_pulse_of_the_wrong_sign(tmp_path):
         post.pulse_figures(tmp_path)
 
 
-def linearity_run(folder, charges, bump_index):
+def csa_step(charge, gain):
+    return 0.24 + gain * charge * (TIME > 2e-6) * np.exp(-np.clip(TIME - 2e-6, 0, None) / 4e-6)
+
+
+def linearity_run(folder, charges, bump_index, csa_droop=0.0):
     lines = [("iref", 8e-6), ("vdd", 1.2), ("t_event", 2e-6)]
     for index, charge in enumerate(charges):
         height = 5.4e12 * charge * (1.005 if index == bump_index else 1.0)
@@ -191,6 +195,7 @@ def linearity_run(folder, charges, bump_index):
             "time": TIME,
             "v(out)": cr_rc(TIME, 2e-6, 0.95e-6, height, 0.55, -1),
             "v(xfe.sh_out)": cr_rc(TIME, 2e-6, 0.95e-6, height / 0.9, 1.0, -1),
+            "v(xfe.csa_out)": csa_step(charge, 5e12 * (1 - csa_droop * charge / 50e-15)),
         })
         lines.append(("charge", charge))
     write_values(folder / "bench.txt", lines)
@@ -209,6 +214,20 @@ def test_linearity_figures_in_either_order_of_events(tmp_path, order):
     assert 0.2 < figures["inl_pct"] < 0.3
     assert figures["out_peak_v"] == pytest.approx(0.55 - 0.27, abs=1e-5)
     assert figures["sh_top_peak_v"] == pytest.approx(0.2 + 0.3, abs=1e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_linearity_reads_the_csa_gain_spread_in_either_order(tmp_path, order):
+    # the CSA gives 4% less per fC at 50 fC than at 0 fC, so 3.2% less than at 10 fC
+    charges = (np.array([0.5, 1, 2, 5, 10, 20, 30, 40, 50]) * 1e-15)[::order]
+    linearity_run(tmp_path, charges, None, csa_droop=0.04)
+    assert post.linearity_figures(tmp_path)["csa_gain_spread_pct"] == pytest.approx(100 * 0.032 / 0.992, rel=1e-3)
+
+
+def test_linearity_needs_a_10_fc_event(tmp_path):
+    linearity_run(tmp_path, np.array([1, 2, 5, 20]) * 1e-15, None)
+    with pytest.raises(MeasureError, match="no 10 fC event"):
+        post.linearity_figures(tmp_path)
 
 
 def test_linearity_needs_every_event_file(tmp_path):
