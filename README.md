@@ -46,6 +46,8 @@ samples.
 | Residue, 10 mismatch samples | at most 1% | 0.067% at most | tt sample 3 |
 | Supply power, tt | at most 1 mW | 0.81 mW | tt |
 | Model against transistors, gain at 10 fC | at most 3% | not built | |
+| CSA step per fC, 50 fC against 10 fC (project row) | at most 0.5% | 0.013 to 0.034% | fast_hot |
+| Bias block's share of the pad noise power (project row) | at most 10% | 4.6 to 7.8% | slow_cold |
 
 The ENC is an estimate: the pad noise from `.noise`, integrated from 1 Hz to 100 MHz, over the pad gain
 of a 10 fC pulse at the same operating point. The stretch rows gate nothing. The ENC stretch row is out
