@@ -69,8 +69,9 @@ def decay_step(t, v, t_event, start=0.3e-6, stop=2e-6, settle=0.5e-6):
     """Height of a step that decays exponentially, extrapolated back to t_event from a fit of its
     logarithm between start and stop after the event; returns (height, time constant).
 
-    Reading the step this way leaves out what settles within `start` (slewing, overshoot), so the
-    height is the charge the amplifier delivered over its feedback capacitance.
+    Reading the step this way leaves out what settles within `start` (slewing, overshoot). Where
+    the decay is not a single exponential (the CSA behind the distributed Rf line), the height is
+    not Q/Cf, but two events read the same way still compare their charge gains.
     """
     t, v = _series(t, v, "step")
     before = _window(t, t_event - settle, t_event, "step baseline")
