@@ -1,15 +1,13 @@
 CELLS := bias csa fbnet shaper_net shaper_amp buffer
-# typed out by xschem/<cell>_sch.py; fbnet and shaper_net are drawn by hand
-GENERATED := bias csa shaper_amp buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/lufen_charge.toml
 PYTHON ?= python3
+# drawn by layout/<cell>.tcl in Magic, with the resistor layers added by layout/reslayers.py
+DRAWN := csa fbnet
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: schematics netlist sim test plots clean
-
-schematics:
-	cd xschem && for cell in $(GENERATED); do $(PYTHON) $${cell}_sch.py $${cell}.sch || exit 1; done
+.PHONY: netlist layout rules sim test plots clean
 
 netlist: $(NETLISTS)
 
@@ -20,6 +18,23 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$< > $(CURDIR)/$@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat $@.log; echo "netlist of $* is missing"; exit 1; }
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# Magic runs in build/layout, where each script writes <cell>.mag and <cell>_magic.gds. It exits 0 after
+# a Tcl error, so stale output is removed first and an error in its log fails the target.
+build/layout/%.gds: layout/%.tcl layout/reslayers.py
+	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
+	@[ -n "$(PYTHON_EXE)" ] && command -v $(PYTHON_EXE) >/dev/null || { echo "PYTHON_EXE names no Python"; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $(@D)/$*_magic.gds $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1
+	@! grep -i 'error' $(@D)/$*.magic.log || { echo "Magic failed on $<, see $(@D)/$*.magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/reslayers.py $(@D)/$*_magic.gds $@
+
+# our own measurement of LU.b and the wide-line spacing, held to the specification's limits
+rules: layout
+	$(PYTHON_EXE) layout/kit_rules.py --check $(DRAWN:%=build/layout/%.gds)
 
 sim: netlist
 	signoff sim $(CONFIG) pulse --corner tt --samples 0

@@ -33,7 +33,7 @@ foreach index 0 1 2 3 4 5 6 7 8
   let level = charge / 10n
   echo "charge $&charge" >> bench.txt
   alter @ievent[pulse] = [ 0 $&level $&const.start 1n 1n 9n 1 ]
-  tran 0.5n 8u 0 0.5n
+  tran 0.5n 8u 0 5n
   wrdata linearity_{$index}.txt v(out) v(xfe.sh_out) v(xfe.csa_out)
   destroy
 end

@@ -10,6 +10,7 @@ xcsa vdd 0 in probe_driver ib_csa csa
 Vprobe probe_load probe_driver dc 0 ac 0
 Iprobe 0 probe_driver dc 0 ac 0
 xfb in probe_load 0 fbnet
+xguard probe_load 0 ddnwpsub w=29.6e-6 l=130e-6
 xshaper vdd 0 probe_load sh_out vrefs ib_shp shaper
 xbuf vdd 0 sh_out out ib_buf buffer
 Csensor in 0 2p

@@ -30,14 +30,6 @@ echo "charge $&charge" >> bench.txt
 echo "t_event $&t_event" >> bench.txt
 echo "temp $&tempc" > rhigh_check.txt
 
-* Miller term at the input drain: the input device's gate-drain capacitance and the two gm it divides
-let cgd_in = @n.xfe.xcsa.xm1.nsg13_lv_nmos[cgdol] + @n.xfe.xcsa.xm1.nsg13_lv_nmos[cgd]
-let gm_in = @n.xfe.xcsa.xm1.nsg13_lv_nmos[gm]
-let gm_casc = @n.xfe.xcsa.xmc1.nsg13_lv_nmos[gm] + @n.xfe.xcsa.xmc1.nsg13_lv_nmos[gmb]
-echo "cgd_in $&cgd_in" > csa_op.txt
-echo "gm_in $&gm_in" >> csa_op.txt
-echo "gm_casc $&gm_casc" >> csa_op.txt
-
 * channel noise at the pad, same operating point
 * The spectra of every device are written and integrated afterwards, because ngspice's own
 * integrated totals per device (noise2) disagree with their spectra by up to a factor of four.
@@ -56,7 +48,7 @@ let resistance = mag(v(rcheck))
 echo "resistance $&resistance" >> rhigh_check.txt
 
 * gain of a 10 fC pulse
-tran 0.5n 8u 0 0.5n
+tran 0.5n 8u 0 2n
 wrdata noise_pulse.txt v(out)
 .endc
 .end

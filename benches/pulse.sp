@@ -29,7 +29,7 @@ echo "vdd $&supply" >> bench.txt
 echo "charge $&charge" >> bench.txt
 echo "t_event $&t_event" >> bench.txt
 
-tran 0.5n 8u 0 0.5n
+tran 0.5n 8u 0 2n
 wrdata pulse.txt v(out) v(xfe.sh_out) v(xfe.csa_out)
 .endc
 .end

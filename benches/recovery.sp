@@ -23,7 +23,7 @@ let iref = i(vmon)
 echo "iref $&iref" > bench.txt
 echo "t_event $&t_event" >> bench.txt
 
-tran 2n 64u 0 2n
+tran 2n 64u 0 10n
 wrdata recovery.txt v(out)
 .endc
 .end

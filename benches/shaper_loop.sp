@@ -8,6 +8,7 @@ Vmon vdd imon 0
 xbias vdd 0 imon ib_csa ib_shp ib_buf vrefs bias
 xcsa vdd 0 in csa_out ib_csa csa
 xfb in csa_out 0 fbnet
+xguard csa_out 0 ddnwpsub w=29.6e-6 l=130e-6
 xnet csa_out sum probe_load 0 shaper_net
 xamp vdd 0 vrefs sum probe_driver ib_shp shaper_amp
 Vprobe probe_load probe_driver dc 0 ac 0

@@ -5,12 +5,48 @@ The plan was reviewed before design work by working concrete cases through it: h
 stability and start-up at the worst corner with real loads, and the budgets recomputed. The table keeps
 each finding with its failing case, its severity, what was done and the bench, row or test that covers
 it. R1 to R11 come from the review of the plan, S1 and S2 from a second reading of the plan and the
-specification, and A1 to A4 from the review of the charge amplifier's change to two stages (S1).
+specification, and A1 to A4 from the review of the charge amplifier's change to two stages (S1), and F1 to F9 from the review of the
+first cut.
 
-Results are from the schematic netlists, in the run ``signoff run signoff/lufen_charge.toml`` of
-2026-12-25 (signoff 1.6c) at tt, slow_cold and fast_hot with its mismatch samples, unless a line names
-the crossing runs. The crossing runs used the same benches once, outside CI, at ff 85 C 1.08 V,
-ss -40 C 1.32 V, ss -40 C 1.08 V with bcs passives and ff 85 C 1.32 V with wcs passives.
+Rows R1 to A4 were first closed on the schematic netlists. The F rows, and every result below that names
+the extracted core, come from the run ``signoff run signoff/lufen_charge.toml`` of 2026-12-25 (signoff
+1.6c, from ``.ci/run``) at tt, slow_cold and fast_hot with its mismatch samples, where ``csa`` and
+``fbnet`` are simulated from their extracted layouts and the other cells from their schematics. Lines
+that name the crossing runs used the same benches once, outside CI: the first cut's at ff 85 C 1.08 V,
+ss -40 C 1.32 V, ss -40 C 1.08 V with bcs passives and ff 85 C 1.32 V with wcs passives on the
+schematic, and the drawn core's at ff 85 C 1.08 V and ss -40 C 1.32 V with typical passives
+(``signoff sim`` of pulse, recovery, loop and csa_op on a copy of the configuration with those two
+corners added).
+
+Crossings on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 85 C, 1.08 V
+     - ss, -40 C, 1.32 V
+   * - Peak gain, 10 fC (mV/fC)
+     - 5.23
+     - 5.53
+   * - Peaking time (us)
+     - 0.976
+     - 0.990
+   * - Residue from 12 us after 50 fC (%)
+     - 0.038
+     - 0.045
+   * - Charge-loop phase margin with the sensor (deg)
+     - 73.5
+     - 69.4
+   * - Bare-input loop phase margin (deg)
+     - 57.0
+     - 49.2
+   * - Charge-loop gain at 10 kHz (dB)
+     - 65.4
+     - 84.7
+   * - Smallest CSA saturation margin (mV)
+     - 31.3 (M5)
+     - 56.2 (MP2)
 
 .. list-table::
    :header-rows: 1
@@ -81,15 +117,20 @@ ss -40 C 1.32 V, ss -40 C 1.08 V with bcs passives and ff 85 C 1.32 V with wcs p
    * - R10
      - A 1 ms ramp at a 1 ns step cap costs hours of CPU.
      - minor
-     - Every transient caps its step at a fixed share of its length (20,000 steps for each ramp).
-     - The whole run took 10 minutes on 8 cores; a startup run takes about 40 s.
+     - Every transient caps its step: at a fixed share of its length for the ramps (10,000 steps each),
+       and at 2 to 10 ns for the event benches, which changed no figure by more than 1% of its margin.
+     - The whole of ``.ci/run`` on the extracted core took 16 minutes on 8 cores.
    * - R11
      - 21 grounded legs leave 0.34 to 0.45% at 12 us; tying the guard to the substrate leaves 6 to 12%.
      - minor
      - 22 grounded legs and 28 guarded. The recovery bench keeps the split; a planted fault ties the
        guard to the substrate.
      - recovery 0.016 to 0.033%, 0.067% at most over ten mismatch samples. The planted fault
-       ``guard_on_substrate`` fails recovery. Met and caught.
+       ``guard_on_substrate`` failed recovery on the schematic. Now that ``fbnet`` is drawn the
+       schematic fault changes nothing that runs and is a listed miss; the drawn fault
+       ``guard_tap_on_vss`` (the guard well tapped to vss in the layout script) passes DRC and LVS and
+       fails recovery on the extracted core. Extracted core: 0.018 to 0.042%, 0.056% at most over ten
+       mismatch samples. Met and caught.
    * - S1
      - The CSA output rests at the input device's Vgs, 0.18 V at fast_hot, so a cascoded sink there sits
        in triode and the charge gain depends on event size.
@@ -135,3 +176,68 @@ ss -40 C 1.32 V, ss -40 C 1.08 V with bcs passives and ff 85 C 1.32 V with wcs p
      - A 10 kOhm, 10 pF filter between the op-amp and the follower, and a filtered bias line in the
        op-amp and the buffer. The extra pole costs about 0.12 us of peaking, taken back in R1.
      - noise bench: shaper_amp and buffer together 2.5% of the pad noise at fast_hot.
+   * - F1
+     - CSA saturation room at rest: MP2 kept 3 mV of Vsd - Vdsat at slow_cold and 21 mV at tt, MN4 11 mV
+       at ff 85 C 1.08 V and M5 34 mV at fast_hot; one mismatch draw put MP2 in triode.
+     - serious
+     - RS8 from 23 to 29.6 kOhm lowers vpc by 50 mV for MP2, and RC from 17 to 19 kOhm lifts the
+       cascode line by 20 mV, which shares the room under hz between MN3 and MN4. The csa_op bench
+       prints the smallest Vds - Vdsat of the nine signal-path devices, read from the devices of the
+       netlist under test, and the loop bench prints the charge-loop gain at 10 kHz, which falls when a
+       device leaves saturation.
+     - csa_margin and csa_margin_mismatch, rows of the project's own (at least 20 mV): 51.5 mV at tt, 44.2 mV at slow_cold (MP2), 31.6 mV at fast_hot (MN3) and 43.9 mV at least over ten mismatch samples on the extracted core; 31.3 mV (M5) and 56.2 mV at the crossings. Met.
+       loop_gain_10k (at least 60 dB): 67.2 dB (fast_hot) to 79.8 dB; 65.4 dB at ff 85 C 1.08 V. Met.
+   * - F2
+     - A 10 mV supply step with 10 ns edges moved the pad by 1.4 to 2.1 mV (about 2,000 e-), and the
+       pad followed VDD at -11 to -15 dB around 300 kHz.
+     - serious
+     - The supply bench prints the step as electrons against the 10 fC pad gain and the pad/VDD ratio
+       over 100 kHz to 1 MHz. In the CSA, RY from VDD to the input drain cancels the current that the
+       input cascode's low intrinsic gain lets through, and the vpc current now comes from the
+       filtered sink line through a cascode. Three attempts are recorded in
+       ``doc/attempts/supply_step.rst``; the shaper op-amp, the buffer and the vrefs replica still
+       give about 1,600 e-, which their topologies at 1.08 V cannot bring to 300 e-.
+     - supply_step, a row of the project's own (at most 300 e-): 1592 e- at tt, 1616 e- at slow_cold and 1591 e- at fast_hot on the extracted core (1760 e- at tt before); the pad follows VDD at -19.0 to -20.3 dB (-14 dB before). Pending with its best
+       figure.
+   * - F3
+     - Device probes by name fail on the drawn CSA, because extraction renumbers its devices.
+     - serious
+     - The operating-point figures moved from the noise bench to the csa_op bench, which finds each
+       device by the nets on its terminals in the netlist under test and probes every finger.
+       ``tests/test_csa_op.py`` checks the matching on a schematic and an extracted-style netlist.
+     - csa_op bench: Cgd of the input device 123 fF, gm_in 3.6 to 4.3 mS, gm_casc 3.7 to 4.8 mS and the Miller term 237 to 245 fF on the extracted core (the schematic read 106 fF and 207 fF at tt: the extracted fingers are single devices, whose fringe capacitance the kit's model does not divide). Every figure runs.
+   * - F4
+     - With no sensor the charge loop has 50 to 57 degrees and the CSA step overshoots by 28 to 39%.
+     - minor
+     - No row. The loop bench prints the bare-input margin; the overshoot goes in the datasheet.
+     - loop bench, pm_bare_deg: 50.1 to 56.0 degrees on the extracted core, 49.2 degrees at ss -40 C 1.32 V. The overshoot is not yet printed.
+   * - F5
+     - After a supply ramp the pad takes about 1.5 ms at slow_cold to rest within 3 mV of its
+       baseline.
+     - minor
+     - The settling time goes into a bench and the datasheet with the model and datasheet work.
+     - Pending (``datasheet`` in ``signoff/pending``).
+   * - F6
+     - The channel draws 675 uA at tt, against the specification's about 400 uA.
+     - minor
+     - Within the 1 mW row. The datasheet will state the current and why.
+     - power bench: 0.81 mW at tt on the extracted core.
+   * - F7
+     - The op-amp's output PMOS sits at the triode edge at rest at ff 85 C 1.08 V; the pulse swings away
+       from it.
+     - minor
+     - None needed: the pulse moves sh_out down, away from the edge, and INL holds.
+     - linearity bench: INL 0.010 to 0.035% on the extracted core. Met.
+   * - F8
+     - ``csa_step_mv_fc`` reads 5.52 mV/fC at tt, while the flat top after the event reads 4.99 mV/fC.
+     - minor
+     - The model will take the true charge gain from the flat top; until then the figure is printed
+       as the decay height that it is.
+     - Pending with the model (``model`` in ``signoff/pending``).
+   * - F9
+     - Four leaf cells were typed out by scripts, with two- and three-line reasons a device.
+     - minor
+     - The committed schematics are the sources, with one-line reasons; the longer derivations are in
+       ``doc/cells.rst``. The scripts and CI's comparison with them are gone.
+     - ``make netlist`` in CI builds every netlist from the schematics.
+

@@ -30,6 +30,21 @@ rhigh as mirror degeneration
    rhigh carrying DC current shows a large 1/f noise. Fix: 0.5 kOhm of rppd degeneration in the PMOS
    mirror sources.
 
+MP2 at the edge of triode at slow_cold
+   The copy cascode's gate vpc sat only 0.13 V of drop below one MP1 Vsg, so MP2 kept 3 mV of
+   Vsd - Vdsat at slow_cold and one mismatch draw put it in triode, while MN4 had 11 mV at ff, 85 C,
+   1.08 V. Fix: RS8 from 23 to 29.6 kOhm lowers vpc by 50 mV, and RC from 17 to 19 kOhm lifts the
+   cascode line by 20 mV, which shares the room under hz between MN3 and MN4. Every signal-path device
+   now keeps 31 mV or more at the three corners (csa_op bench).
+
+Supply steps reached the input through the input cascode
+   A 10 mV supply step gave a false pulse of about 1,760 e- at tt. The input cascode's intrinsic gain
+   is only 17, so its drain, which follows VDD, moved the input drain by 5% of the step, and the
+   copy cascode's bias current came unfiltered from the reference. Fix: RY from VDD to the input drain
+   cancels the first, and the vpc current now comes from the filtered sink line through a cascode.
+   The CSA's share of the pad ripple fell about tenfold. The shaper op-amp and the buffer still give
+   most of the step's 1,586 e- (``doc/attempts/supply_step.rst``).
+
 Bias
 ----
 
@@ -75,8 +90,62 @@ Mirror ratios 11 to 20% high
    Output conductance at large drain voltage, and a diode and sink with different finger widths. Fix:
    every mirror uses one finger width and the ratios were trimmed in unit counts.
 
+Layout
+------
+
+Small Metal2 under a via stack
+   The kit's via generator leaves Metal2 under 0.144 um2 (M2.d) where a resistor end is not joined.
+   Fix: a 0.36 x 0.6 um Metal2 pad is painted under each such stack.
+
+LVS refused the schematic's wire loads
+   The estimated wire loads (cap_cpara) are ideal elements that the layout cannot hold. Fix: the drawn
+   cells lost their wire loads, and the extraction gives the real ones.
+
+No resistor in the extracted netlist
+   Magic writes rhigh and rppd with no EXTBlock and rhigh with no nSD, so LVS found no device, while
+   DRC passed. The two resistors differ in Magic's GDS only by their cell names. Fix:
+   ``layout/reslayers.py`` adds the layers in every generator cell by its name.
+
+Magic exits 0 after a Tcl error
+   A failed script could leave the last run's GDS in place. Fix: the Makefile removes the outputs
+   first and fails on an error in Magic's log.
+
+A strap that stopped short of its via
+   LVS reported a device in the CSA reaching the rest of its net only through the substrate: the
+   vss Metal3 strap of M5 ended 1 um short of its Via3. Fix: the strap was extended.
+
+EXTBlock spacing between separate resistors
+   rppd legs placed 1.0 um apart in separate generator cells left their added EXTBlock shapes closer
+   than 0.31 um (EXTB.b), since the layer step only joins shapes within one cell. Fix: the legs are
+   1.3 um apart.
+
+N-tap at the edge of its well
+   A tap strip that ran to the edge of the PMOS well broke the NWell overlap of the tap (NW.e,
+   0.24 um). Fix: the tap was shortened.
+
+A MIM larger than one device may be
+   CF at 141.4 um square is 20,000 um2, and the kit allows at most 5,625 um2 a MIM (MIM.g). Fix: four
+   70.7 um squares in parallel, which LVS compares by summed area with the single schematic device.
+
+Dummies that LVS kept
+   A dummy with its source and drain on a signal net and its gate on a rail is a device LVS keeps
+   and does not find in the schematic. Fix: a dummy at a row end on a rail shares that rail's
+   diffusion with gate, source and drain on it; at a row end on a signal net it sits on its own
+   diffusion 0.7 um away, tied to the rail.
+
+The guard well's capacitance is not extracted
+   Magic's extraction rules for this kit give NWell no capacitance to the substrate, so the 0.35 pF
+   between the guard well (on the CSA output) and ground vanished with the wire load that had stood
+   for it, and the loop read 3 degrees optimistic. Fix: ``spice/frontend.spice`` and the loop benches
+   add the kit's well diode at the drawn well's size.
+
 Measurement
 -----------
+
+Device probes failed on the drawn CSA
+   Extraction renumbers devices and gives one a finger, so ``@n.xfe.xcsa.xm1...`` in the noise bench
+   could not run on the drawn core. Fix: the csa_op bench finds each device by the nets on its
+   terminals in the netlist under test and probes every finger.
 
 Noise shares overstated the buffer fourfold
    ngspice's integrated noise per device (its second noise plot) disagreed with the same device's

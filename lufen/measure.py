@@ -115,6 +115,17 @@ def residue_pct(t, v, t_event, baseline, amplitude, start=12e-6, stop=60e-6):
     return float(100.0 * np.max(np.abs(v[inside] - baseline)) / amplitude)
 
 
+def step_response(t, v, t_step, settle=0.5e-6, span=8e-6):
+    """Largest deviation from the level before t_step, either sign, over span after it, as
+    (deviation, time). The level is the mean over settle before the step."""
+    t, v = _series(t, v, "step")
+    before = _window(t, t_step - settle, t_step, "step baseline")
+    after = _window(t, t_step, t_step + span, "step")
+    deviation = v[after] - float(np.mean(v[before]))
+    index = int(np.argmax(np.abs(deviation)))
+    return float(deviation[index]), float(t[after][index])
+
+
 def rms_from_density(frequency, density):
     """Root of the integral of a noise density squared (V/rtHz) over frequency, trapezoidal."""
     f, d = _series(frequency, density, "noise")
@@ -168,7 +179,20 @@ def phase_margin(frequency, gain):
     share = y0 / (y0 - y1)
     crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
     crossing = math.exp(x0 + share * (x1 - x0))
-    return float(180.0 + math.degrees(crossing_phase)), crossing
+    # a sharp resonance can leave the unwrapped phase a whole turn off
+    margin = (180.0 + math.degrees(crossing_phase) + 180.0) % 360.0 - 180.0
+    return float(margin), crossing
+
+
+def gain_db_at(frequency, gain, at):
+    """Magnitude of a gain in dB at one frequency, interpolated on log axes."""
+    f, g = _series(frequency, gain, "gain")
+    if not f[0] <= at <= f[-1]:
+        raise MeasureError(f"gain: {at:g} Hz is outside the sweep")
+    magnitude = np.abs(g)
+    if np.any(magnitude == 0):
+        raise MeasureError("gain: a zero magnitude")
+    return float(20 * np.interp(math.log(at), np.log(f), np.log10(magnitude)))
 
 
 def average(t, values, start, stop):

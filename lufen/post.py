@@ -134,6 +134,29 @@ def device_spectra(table):
     return devices
 
 
+def read_fingers(path, count):
+    """Lines of `device finger value ...` with count values, as {device: [values of each finger]}.
+    A `*` starts a comment; a finger given twice, or a line that does not read, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    devices, seen = defaultdict(list), set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != count + 2 or tuple(words[:2]) in seen:
+            raise MeasureError(f"{path.name}: unreadable line '{line}'")
+        seen.add(tuple(words[:2]))
+        try:
+            devices[words[0]].append([float(word) for word in words[2:]])
+        except ValueError:
+            raise MeasureError(f"{path.name}: unreadable line '{line}'") from None
+    if not devices:
+        raise MeasureError(f"{path.name}: empty")
+    return dict(devices)
+
+
 def one(values, key):
     found = values.get(key, [])
     if len(found) != 1:
@@ -225,6 +248,9 @@ def recovery_figures(folder):
     }
 
 
+# signal-path devices of the CSA that must stay in saturation
+SATURATED = ("m1", "mc1", "mn3", "mn4", "m5", "mp1", "mp2", "mp3", "mp5")
+
 BLOCKS = {"xcsa": "csa", "xfb": "fbnet", "xshaper.xnet": "shaper_net", "xshaper.xamp": "shaper_amp",
           "xbuf": "buffer", "xbias": "bias"}
 
@@ -260,12 +286,6 @@ def noise_figures(folder):
     for block, power in sorted(shares.items()):
         figures[f"share_{block}_pct"] = 100.0 * power / total
 
-    device = read_values(folder / "csa_op.txt")
-    cgd, gm_in, gm_casc = one(device, "cgd_in"), one(device, "gm_in"), one(device, "gm_casc")
-    if not (cgd > 0 and gm_in > 0 and gm_casc > 0):
-        raise MeasureError("noise: CSA operating point figures must be positive")
-    figures.update({"cgd_in_ff": cgd * 1e15, "gm_in_ms": gm_in * 1e3, "gm_casc_ms": gm_casc * 1e3,
-                    "miller_ff": cgd * (1 + gm_in / gm_casc) * 1e15})
 
     check = read_values(folder / "rhigh_check.txt")
     kelvin = one(check, "temp") + 273.15
@@ -274,7 +294,34 @@ def noise_figures(folder):
     return figures
 
 
-def _margin(folder, stem):
+def csa_op_figures(folder):
+    check_bias(read_values(folder / "bench.txt"))
+    saturation = read_fingers(folder / "csa_sat.txt", 2)
+    small = read_fingers(folder / "csa_small.txt", 3)
+    missing = sorted(set(SATURATED) - set(saturation)) + sorted({"m1", "mc1"} - set(small))
+    if missing:
+        raise MeasureError(f"csa_op: no figures for {', '.join(missing)}")
+
+    margins = {}
+    for name, rows in saturation.items():
+        for vds, vdsat in rows:
+            if not (vds >= 0 and vdsat > 0):
+                raise MeasureError(f"csa_op: {name} has |Vds| {vds:g} V and |Vdsat| {vdsat:g} V")
+        margins[name] = min(vds - vdsat for vds, vdsat in rows)
+
+    gm_in = sum(gm for gm, _, _ in small["m1"])
+    gm_casc = sum(gm + gmb for gm, gmb, _ in small["mc1"])
+    cgd = sum(cgd for _, _, cgd in small["m1"])
+    if not (cgd > 0 and gm_in > 0 and gm_casc > 0):
+        raise MeasureError("csa_op: CSA operating point figures must be positive")
+    figures = {"cgd_in_ff": cgd * 1e15, "gm_in_ms": gm_in * 1e3, "gm_casc_ms": gm_casc * 1e3,
+               "miller_ff": cgd * (1 + gm_in / gm_casc) * 1e15,
+               "margin_min_mv": min(margins[name] for name in SATURATED) * 1e3}
+    figures.update({f"margin_{name}_mv": margins[name] * 1e3 for name in SATURATED})
+    return figures
+
+
+def _loop(folder, stem):
     voltages = read_table(folder / f"{stem}_v.txt")
     currents = read_table(folder / f"{stem}_i.txt")
     frequency = np.real(column(voltages, "frequency"))
@@ -282,20 +329,29 @@ def _margin(folder, stem):
         raise MeasureError(f"{stem}: the two runs have different frequencies")
     gain = measure.loop_gain(column(voltages, "v(probe_driver)"), column(voltages, "v(probe_load)"),
                              column(currents, "i(vprobe)"))
-    return measure.phase_margin(frequency, gain)
+    return frequency, gain
 
 
 def loop_figures(folder):
     check_bias(read_values(folder / "bench.txt"))
-    margin, crossing = _margin(folder, "loop_sensor")
-    bare, bare_crossing = _margin(folder, "loop_bare")
+    frequency, gain = _loop(folder, "loop_sensor")
+    margin, crossing = measure.phase_margin(frequency, gain)
+    bare, bare_crossing = measure.phase_margin(*_loop(folder, "loop_bare"))
     return {"pm_deg": margin, "unity_mhz": crossing / 1e6,
-            "pm_bare_deg": bare, "unity_bare_mhz": bare_crossing / 1e6}
+            "pm_bare_deg": bare, "unity_bare_mhz": bare_crossing / 1e6,
+            "gain_10k_db": measure.gain_db_at(frequency, gain, 10e3)}
+
+
+def core_loop_figures(folder):
+    check_bias(read_values(folder / "bench.txt"))
+    frequency, gain = _loop(folder, "core_loop")
+    margin, crossing = measure.phase_margin(frequency, gain)
+    return {"pm_deg": margin, "unity_mhz": crossing / 1e6, "gain_10k_db": measure.gain_db_at(frequency, gain, 10e3)}
 
 
 def shaper_loop_figures(folder):
     check_bias(read_values(folder / "bench.txt"))
-    margin, crossing = _margin(folder, "shaper_loop")
+    margin, crossing = measure.phase_margin(*_loop(folder, "shaper_loop"))
     return {"pm_deg": margin, "unity_mhz": crossing / 1e6}
 
 
@@ -327,6 +383,34 @@ def startup_figures(folder):
     }
 
 
+def supply_figures(folder):
+    values = read_values(folder / "bench.txt")
+    check_bias(values)
+    charge, t_event, t_step = one(values, "charge"), one(values, "t_event"), one(values, "t_step")
+    step = one(values, "step")
+    if not step > 0:
+        raise MeasureError(f"supply: step of {step:g} V")
+
+    table = read_table(folder / "supply_pulse.txt")
+    pad = measure.pulse(column(table, "time"), column(table, "v(out)"), t_event, -1)
+    gain = pad.amplitude / charge
+
+    table = read_table(folder / "supply_step.txt")
+    moved, _ = measure.step_response(column(table, "time"), column(table, "v(out)"), t_step)
+
+    table = read_table(folder / "supply_ac.txt")
+    frequency = np.real(column(table, "frequency"))
+    ratio = np.abs(column(table, "v(out)"))
+    if frequency[0] > 1.001e5 or frequency[-1] < 0.999e6:
+        raise MeasureError("supply: the ac run does not cover 100 kHz to 1 MHz")
+    return {
+        "step_e": abs(moved) / gain / measure.ELECTRON_CHARGE,
+        "step_mv": abs(moved) * 1e3,
+        "gain_mv_fc": gain * 1e-12,
+        "pad_vdd_db": 20 * math.log10(float(np.max(ratio))),
+    }
+
+
 def power_figures(folder):
     values = read_values(folder / "bench.txt")
     table = read_table(folder / "power.txt")
@@ -341,9 +425,12 @@ BENCHES = {
     "linearity": linearity_figures,
     "recovery": recovery_figures,
     "noise": noise_figures,
+    "csa_op": csa_op_figures,
     "loop": loop_figures,
     "shaper_loop": shaper_loop_figures,
+    "core_loop": core_loop_figures,
     "startup": startup_figures,
+    "supply": supply_figures,
     "power": power_figures,
 }
 

@@ -227,6 +227,19 @@ def test_phase_margin_of_two_poles():
     assert crossing == pytest.approx(p2, rel=1e-2)
 
 
+def test_phase_margin_ignores_a_whole_turn_from_a_sharp_resonance():
+    f = np.logspace(0, 9, 361)
+    gain = 1e5 / ((1 + 1j * f / 141.421) * (1 + 1j * f / 10e6))
+    # a resonance near 19 kHz lags 200 degrees in one step and recovers in two, which unwrapping
+    # reads as a lead that leaves the phase a whole turn high
+    lag = np.zeros_like(f)
+    k = int(np.searchsorted(f, 19e3))
+    lag[k], lag[k + 1] = 200.0, 100.0
+    margin, crossing = measure.phase_margin(f, gain * np.exp(-1j * np.radians(lag)))
+    assert margin == pytest.approx(45.0, abs=0.2)
+    assert crossing == pytest.approx(10e6, rel=1e-2)
+
+
 def test_phase_margin_of_one_pole_is_90():
     f = np.logspace(0, 10, 2001)
     margin, _ = measure.phase_margin(f, 1e4 / (1 + 1j * f / 1e3))
@@ -256,3 +269,44 @@ def test_average_window_outside_the_run_fails():
     t = np.linspace(0, 1e-3, 1001)
     with pytest.raises(MeasureError, match="does not cover"):
         measure.average(t, t, 0.5e-3, 2e-3)
+
+
+# supply step
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_response_keeps_the_sign_and_time_of_the_largest_deviation(sign):
+    t = np.linspace(0, 12e-6, 24001)
+    v = 0.7 + sign * cr_rc(t, 2e-6, 50e-9, 1.3e-3, 0, 1) - sign * cr_rc(t, 2e-6, 3e-6, 0.4e-3, 0, 1)
+    deviation, when = measure.step_response(t, v, 2e-6)
+    assert deviation == pytest.approx(sign * 1.3e-3, rel=0.02)
+    assert when == pytest.approx(2.05e-6, abs=5e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.3e-3, -2.1e-3), (-2.1e-3, 1.3e-3)])
+def test_step_response_takes_the_larger_of_two_excursions_in_either_order(first, second):
+    t = np.linspace(0, 12e-6, 24001)
+    v = 0.5 + cr_rc(t, 2e-6, 0.2e-6, first, 0, 1) + cr_rc(t, 5e-6, 0.2e-6, second, 0, 1)
+    deviation, _ = measure.step_response(t, v, 2e-6)
+    assert deviation == pytest.approx(-2.1e-3, rel=1e-3)
+
+
+def test_step_response_needs_the_level_before_the_step():
+    t = np.linspace(1.8e-6, 12e-6, 20001)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.step_response(t, np.zeros_like(t), 2e-6)
+
+
+# gain at one frequency
+
+def test_gain_at_one_frequency_of_one_pole():
+    f = np.logspace(3, 7, 161)
+    gain = 1e4 / (1 + 1j * f / 1e3)
+    # 10 kHz is a decade above the pole: 80 dB less 20 dB, and the 0.04 dB of the pole's corner
+    assert measure.gain_db_at(f, gain, 10e3) == pytest.approx(60.0 - 10 * math.log10(1.01), abs=1e-6)
+    assert measure.gain_db_at(f, gain, 14e3) == pytest.approx(80 - 10 * math.log10(1 + 14**2), abs=0.02)
+
+
+def test_gain_outside_the_sweep_fails():
+    f = np.logspace(4, 7, 31)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.gain_db_at(f, np.ones_like(f), 1e3)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lufen import post
+from lufen import measure, post
 from lufen.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -270,11 +270,7 @@ def test_noise_figures(tmp_path):
     })
     density = math.sqrt(4 * post.BOLTZMANN * 300.15 * 400e3)
     write_values(tmp_path / "rhigh_check.txt", [("temp", 27), ("resistance", 400e3), ("density", 1.02 * density)])
-    write_values(tmp_path / "csa_op.txt", [("cgd_in", 100e-15), ("gm_in", 4e-3), ("gm_casc", 2e-3)])
     figures = post.noise_figures(tmp_path)
-    # the cascode halves the input's gm, so the drain swings twice the gate: Cgd (1 + 2)
-    assert figures["miller_ff"] == pytest.approx(300.0, rel=1e-9)
-    assert figures["cgd_in_ff"] == pytest.approx(100.0, rel=1e-9)
     # 200 uV rms behind 5 mV/fC is 40 aC, 249.7 electrons
     assert figures["enc_e"] == pytest.approx(249.66, rel=1e-3)
     assert figures["share_fbnet_pct"] == pytest.approx(64.0, rel=1e-9)
@@ -288,13 +284,6 @@ def test_noise_figures_refuse_sources_that_miss_the_total(tmp_path):
     del table["onoise_n.xfe.xcsa.xm1.nsg13_lv_nmos"]
     write_raw(tmp_path / "noise.raw", table)
     with pytest.raises(MeasureError, match="do not add up"):
-        post.noise_figures(tmp_path)
-
-
-def test_noise_figures_refuse_a_negative_transconductance(tmp_path):
-    test_noise_figures(tmp_path)
-    write_values(tmp_path / "csa_op.txt", [("cgd_in", 100e-15), ("gm_in", 4e-3), ("gm_casc", -2e-3)])
-    with pytest.raises(MeasureError, match="must be positive"):
         post.noise_figures(tmp_path)
 
 
@@ -348,9 +337,33 @@ def ngspice():
 def test_double_injection_on_a_simulated_two_pole_loop(tmp_path, ngspice):
     subprocess.run([ngspice, "-b", str(CASES / "two_pole_loop.sp")], cwd=tmp_path, check=True,
                    capture_output=True)
-    margin, crossing = post._margin(tmp_path, "two_pole")
+    frequency, gain = post._loop(tmp_path, "two_pole")
+    margin, crossing = measure.phase_margin(frequency, gain)
     assert margin == pytest.approx(45.0, abs=0.2)
     assert crossing == pytest.approx(10e6, rel=1e-2)
+    # 1e5 over the first pole's 70.7 at 10 kHz
+    assert measure.gain_db_at(frequency, gain, 10e3) == pytest.approx(63.01, abs=0.02)
+
+
+@pytest.mark.parametrize("bench, stems", [("loop", ["loop_sensor", "loop_bare"]), ("core_loop", ["core_loop"])])
+def test_loop_benches_read_the_simulated_two_pole_loop(tmp_path, ngspice, bench, stems):
+    subprocess.run([ngspice, "-b", str(CASES / "two_pole_loop.sp")], cwd=tmp_path, check=True,
+                   capture_output=True)
+    for stem in stems:
+        for side in ("v", "i"):
+            shutil.copy(tmp_path / f"two_pole_{side}.txt", tmp_path / f"{stem}_{side}.txt")
+    figures = post.BENCHES[bench](tmp_path)
+    assert figures["pm_deg"] == pytest.approx(45.0, abs=0.2)
+    assert figures["unity_mhz"] == pytest.approx(10.0, rel=1e-2)
+    assert figures["gain_10k_db"] == pytest.approx(63.01, abs=0.02)
+
+
+def test_core_loop_refuses_a_missing_current_run(tmp_path, ngspice):
+    subprocess.run([ngspice, "-b", str(CASES / "two_pole_loop.sp")], cwd=tmp_path, check=True,
+                   capture_output=True)
+    shutil.copy(tmp_path / "two_pole_v.txt", tmp_path / "core_loop_v.txt")
+    with pytest.raises(MeasureError, match="core_loop_i.txt: missing"):
+        post.core_loop_figures(tmp_path)
 
 
 # the command
@@ -373,3 +386,123 @@ def test_main_fails_on_a_missing_file(tmp_path, capsys):
 def test_main_refuses_an_unknown_bench_and_folder(tmp_path):
     assert post.main(["nothing", str(tmp_path)]) == 2
     assert post.main(["pulse", str(tmp_path / "absent")]) == 2
+
+
+SATURATION = [(name, 0.30, 0.10) for name in post.SATURATED]
+
+
+def write_csa_op(folder, rows, gm_casc=2e-3):
+    """Two fingers of every device, the second with the given figures and the first with 10 mV more room."""
+    write_values(folder / "bench.txt", [("iref", 8e-6)])
+    (folder / "csa_small.txt").write_text(
+        "* device finger gm gmb cgd\n"
+        f"m1 0 2e-3 0.3e-3 40e-15\nm1 1 2e-3 0.3e-3 60e-15\nmc1 0 {gm_casc} 0 1e-15\n")
+    (folder / "csa_sat.txt").write_text("* device finger vds vdsat\n" + "".join(
+        f"{n} 0 {float(v) + 0.01} {s}\n{n} 1 {v} {s}\n" if not isinstance(v, str) else f"{n} 0 {v} {s}\n"
+        for n, v, s in rows))
+
+
+def test_csa_op_figures(tmp_path):
+    write_csa_op(tmp_path, SATURATION)
+    figures = post.csa_op_figures(tmp_path)
+    # the cascode halves the input's gm, so the drain swings twice the gate: Cgd (1 + 2)
+    assert figures["miller_ff"] == pytest.approx(300.0, rel=1e-9)
+    assert figures["cgd_in_ff"] == pytest.approx(100.0, rel=1e-9)
+    assert figures["gm_in_ms"] == pytest.approx(4.0, rel=1e-9)
+    assert figures["gm_casc_ms"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["margin_min_mv"] == pytest.approx(200.0, rel=1e-9)
+    assert figures["margin_mp2_mv"] == pytest.approx(200.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [("m1", "mp2"), ("mp2", "m1")])
+def test_csa_op_takes_the_smallest_margin_in_either_order(tmp_path, first, second):
+    rows = [(n, v, s) for n, v, s in SATURATION if n not in (first, second)]
+    rows = [(first, 0.25, 0.20), (second, 0.33, 0.30)] + rows
+    write_csa_op(tmp_path, rows)
+    figures = post.csa_op_figures(tmp_path)
+    assert figures["margin_min_mv"] == pytest.approx(30.0, rel=1e-9)
+    assert figures[f"margin_{first}_mv"] == pytest.approx(50.0, rel=1e-9)
+    assert figures[f"margin_{second}_mv"] == pytest.approx(30.0, rel=1e-9)
+
+
+def test_csa_op_reads_a_device_in_triode_as_negative(tmp_path):
+    write_csa_op(tmp_path, [("mn4", 0.05, 0.12)] + SATURATION[:3] + SATURATION[4:])
+    assert post.csa_op_figures(tmp_path)["margin_min_mv"] == pytest.approx(-70.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (SATURATION[1:], "no figures for m1"),
+    ([("m1", "0.3", "n/a")] + SATURATION[1:], "unreadable line"),
+    ([("m1", 0.3, 0.0)] + SATURATION[1:], "Vdsat"),
+])
+def test_csa_op_refuses_missing_or_garbled_devices(tmp_path, rows, message):
+    write_csa_op(tmp_path, rows)
+    with pytest.raises(MeasureError, match=message):
+        post.csa_op_figures(tmp_path)
+
+
+def test_csa_op_refuses_a_finger_given_twice(tmp_path):
+    write_csa_op(tmp_path, SATURATION)
+    with open(tmp_path / "csa_sat.txt", "a") as extra:
+        extra.write("m1 1 0.3 0.1\n")
+    with pytest.raises(MeasureError, match="unreadable line"):
+        post.csa_op_figures(tmp_path)
+
+
+def test_csa_op_refuses_a_negative_transconductance(tmp_path):
+    write_csa_op(tmp_path, SATURATION, gm_casc=-2e-3)
+    with pytest.raises(MeasureError, match="must be positive"):
+        post.csa_op_figures(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["csa_sat.txt", "csa_small.txt"])
+def test_csa_op_refuses_a_missing_file(tmp_path, name):
+    write_csa_op(tmp_path, SATURATION)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        post.csa_op_figures(tmp_path)
+
+
+def write_supply(folder, moved=1.2e-3, ratio=(0.05, 0.2, 0.1)):
+    write_values(folder / "bench.txt", [("iref", 8e-6), ("vdd", 1.2), ("charge", 10e-15), ("t_event", 2e-6),
+                                        ("t_step", 2e-6), ("step", 0.01)])
+    pulse_time = np.linspace(0, 8e-6, 16001)
+    write_table(folder / "supply_pulse.txt", {"time": pulse_time,
+                                              "v(out)": cr_rc(pulse_time, 2e-6, 1e-6, 0.054, 0.7, -1)})
+    step_time = np.linspace(0, 10e-6, 20001)
+    write_table(folder / "supply_step.txt", {"time": step_time,
+                                             "v(out)": cr_rc(step_time, 2e-6, 50e-9, moved, 0.7, 1)})
+    frequency = np.array([1e5, 3e5, 1e6])
+    write_table(folder / "supply_ac.txt", {"frequency": frequency + 0j, "v(out)": np.array(ratio) * (1 + 1j) / math.sqrt(2)})
+
+
+def test_supply_figures(tmp_path):
+    write_supply(tmp_path)
+    figures = post.supply_figures(tmp_path)
+    # 1.2 mV against 5.4 mV/fC is 0.222 fC, 1387 electrons
+    assert figures["gain_mv_fc"] == pytest.approx(5.4, rel=1e-4)
+    assert figures["step_mv"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["step_e"] == pytest.approx(1387.1, rel=1e-3)
+    assert figures["pad_vdd_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
+
+
+def test_supply_figures_print_a_fall_as_its_size(tmp_path):
+    write_supply(tmp_path, moved=-0.6e-3, ratio=(0.3, 0.2, 0.1))
+    figures = post.supply_figures(tmp_path)
+    assert figures["step_mv"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["pad_vdd_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+
+
+def test_supply_figures_refuse_a_short_ac_run(tmp_path):
+    write_supply(tmp_path)
+    write_table(tmp_path / "supply_ac.txt", {"frequency": np.array([1e5, 2e5, 5e5]) + 0j,
+                                             "v(out)": np.array([0.1, 0.1, 0.1]) + 0j})
+    with pytest.raises(MeasureError, match="does not cover"):
+        post.supply_figures(tmp_path)
+
+
+def test_supply_figures_refuse_a_missing_step_run(tmp_path):
+    write_supply(tmp_path)
+    (tmp_path / "supply_step.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        post.supply_figures(tmp_path)

@@ -23,16 +23,3 @@ C {sg13g2_pr/rhigh.sym} 100 60 0 0 {name=RB[27:0] w=0.5e-6 l=123.4e-6 model=rhig
 T {legs 23 to 50, body on out: the guard NWell returns the charge the line borrows} 130 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 30 0 0 {name=l5 lab=out,n[49:23]}
 C {lab_pin.sym} 100 90 0 0 {name=l6 lab=n[49:22]}
-T {wire loads} -260 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -200 240 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-T {sensor and gate route} -170 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} -200 210 0 0 {name=l7 lab=in}
-C {lab_pin.sym} -200 270 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 240 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-T {route to the shaper} 130 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 210 0 0 {name=l9 lab=out}
-C {lab_pin.sym} 100 270 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 240 0 0 {name=CW3 model=cparasitic C=350f spiceprefix=X}
-T {guard NWell to substrate, about 5000 um2} 430 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 210 0 0 {name=l11 lab=out}
-C {lab_pin.sym} 400 270 0 0 {name=l12 lab=vss}

@@ -1,0 +1,18 @@
+lufen-charge csa_op: operating point of the CSA devices
+.include spice/frontend.spice
+.include spice/shaper.spice
+
+Csensor in 0 2p
+Cpad out 0 10p
+Vdd vdd 0 {vdd}
+Vmon vdd imon 0
+xfe vdd 0 in out imon frontend
+
+.control
+op
+let iref = i(vmon)
+echo "iref $&iref" > bench.txt
+
+* PROBES: lufen.csa_op puts one line for each finger of each CSA device here
+.endc
+.end
