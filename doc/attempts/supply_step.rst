@@ -41,8 +41,9 @@ Attempt 1: CSA cascode bias and a cancelling resistor (kept)
 CSA path at 300 kHz: 112 mV/V down to 8 to 12 mV/V at the three corners, 28 and 67 mV/V at the
 ss -40 C 1.32 V and ff 85 C 1.08 V crossings. Step: 1.37 mV, **1586 e-** at tt, 1611 e- at
 slow_cold, 1586 e- at fast_hot. Pad over VDD: -18.8 to -20.0 dB (runs
-``signoff sim signoff/lufen_charge.toml supply --corner C --samples 0``). The largest deviation is
-now the shaper op-amp's spike.
+``signoff sim signoff/lufen_charge.toml supply --corner C --samples 0``, on the schematic). With the
+CSA and fbnet drawn, the CI run on the extracted core gives 1592 e- at tt, 1616 e- at slow_cold and
+1591 e- at fast_hot, and -19.0 to -20.3 dB. The largest deviation is now the shaper op-amp's spike.
 
 Attempt 2: cascode in the reference (not kept)
 ----------------------------------------------
@@ -75,4 +76,4 @@ PMOS-input op-amp with an NMOS output stage or an indirectly compensated one wou
 input pair's tail above 1.1 V or the first-stage cascode 0.1 V above what slow_cold allows, a
 cascoded follower would need its gate above VDD, and a filtered supply for the output stages costs
 the headroom that R4 of the review set. The row stays in the pending list with its best figure,
-1586 e- at tt.
+1592 e- at tt on the extracted core (1586 e- on the schematic).

@@ -63,8 +63,9 @@ the buffer and the baseline reference still give about 1,600 e- (`doc/attempts/s
 pad follows VDD at -19.0 to -20.3 dB between 100 kHz and 1 MHz.
 
 The drawn core alone is signed off in `signoff/core.toml` (run of the same day): zero DRC errors in the
-kit's deck and an LVS match for both cells, and a charge-loop phase margin of 71.4 deg at tt with the
-bias cell feeding it and the shaper loading it. Our own measurement of two kit rules
+kit's deck and an LVS match for both cells, and a charge-loop phase margin of 70.2 to 72.7 deg over
+the three corners with the bias cell feeding it and the shaper loading it (at least 60 deg, a row of
+the project's own). Our own measurement of two kit rules
 (`layout/kit_rules.py`, run by `make rules`) gives 12.5 um as the largest distance from an N+ area
 outside a well to a substrate tie (LU.b, at most 20 um) and no wide-line spacing violation on Metal1 to
 Metal5 and TopMetal2. signoff takes no figure from that script, because it reads the GDS and not the
