@@ -119,7 +119,8 @@ Crossings on the extracted core:
      - minor
      - Every transient caps its step: at a fixed share of its length for the ramps (10,000 steps each),
        and at 2 to 10 ns for the event benches, which changed no figure by more than 1% of its margin.
-     - The whole of ``.ci/run`` on the extracted core took 16 minutes on 8 cores.
+     - The whole of ``.ci/run`` on the extracted core took 16 to 17 minutes on 8 cores, 1030 s on a
+       clean clone.
    * - R11
      - 21 grounded legs leave 0.34 to 0.45% at 12 us; tying the guard to the substrate leaves 6 to 12%.
      - minor

@@ -107,7 +107,7 @@ Magic leaves out (`layout/reslayers.py`). `layout/picture.py` draws `doc/layout.
 `make netlist` writes the cells' netlists from the xschem schematics into `build/netlist/`, and `make
 layout` builds the drawn cells' GDS into `build/layout/` (Magic, and KLayout's Python as `$PYTHON_EXE`).
 CI runs `.ci/run`, which builds everything, runs `make rules` and `make test` and then `signoff run` on
-each configuration in `signoff/`, and prints the open items and its wall time (16 minutes on 8 cores).
+each configuration in `signoff/`, and prints the open items and its wall time (16 to 17 minutes on 8 cores).
 
 The sign-off tool `signoff` is needed, together with ngspice, xschem, Magic, KLayout and the IHP SG13G2
 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
