@@ -332,21 +332,23 @@ def _loop(folder, stem):
     return frequency, gain
 
 
+def _charge_loop(folder, stem):
+    """Margin, crossing and gain at 10 kHz of the charge loop with the sensor."""
+    frequency, gain = _loop(folder, stem)
+    margin, crossing = measure.phase_margin(frequency, gain)
+    return {"pm_deg": margin, "unity_mhz": crossing / 1e6, "gain_10k_db": measure.gain_db_at(frequency, gain, 10e3)}
+
+
 def loop_figures(folder):
     check_bias(read_values(folder / "bench.txt"))
-    frequency, gain = _loop(folder, "loop_sensor")
-    margin, crossing = measure.phase_margin(frequency, gain)
+    figures = _charge_loop(folder, "loop_sensor")
     bare, bare_crossing = measure.phase_margin(*_loop(folder, "loop_bare"))
-    return {"pm_deg": margin, "unity_mhz": crossing / 1e6,
-            "pm_bare_deg": bare, "unity_bare_mhz": bare_crossing / 1e6,
-            "gain_10k_db": measure.gain_db_at(frequency, gain, 10e3)}
+    return {**figures, "pm_bare_deg": bare, "unity_bare_mhz": bare_crossing / 1e6}
 
 
 def core_loop_figures(folder):
     check_bias(read_values(folder / "bench.txt"))
-    frequency, gain = _loop(folder, "core_loop")
-    margin, crossing = measure.phase_margin(frequency, gain)
-    return {"pm_deg": margin, "unity_mhz": crossing / 1e6, "gain_10k_db": measure.gain_db_at(frequency, gain, 10e3)}
+    return _charge_loop(folder, "core_loop")
 
 
 def shaper_loop_figures(folder):
