@@ -1,4 +1,4 @@
-lufen-charge loop: charge-loop phase margin, probe at the CSA output
+lufen-charge loop: charge-loop phase margin at the CSA output, and the CSA step with and without the sensor
 .include spice/shaper.spice
 
 * The channel is written out block by block so that the probe can break the loop between the CSA
@@ -16,12 +16,21 @@ xbuf vdd 0 sh_out out ib_buf buffer
 Csensor in 0 2p
 Cpad out 0 10p
 
+* The 10 ns event with 1 ns edges is zero in the ac runs. In the transients both probe sources are
+* 0 V and 0 A, so the loop is closed.
+.param charge=10f event_start=0.5u
+.csparam event_start={event_start}
+.csparam event_end={event_start+11n}
+Ievent in 0 PULSE(0 {charge/10n} {event_start} 1n 1n 9n 1)
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let iref = i(vmon)
 echo "iref $&iref" > bench.txt
+echo "event_start $&event_start" >> bench.txt
+echo "event_end $&event_end" >> bench.txt
 
 foreach case sensor bare
   alter vprobe ac = 1
@@ -34,5 +43,12 @@ foreach case sensor bare
   wrdata loop_{$case}_i.txt i(vprobe)
   alter csensor 1e-18
 end
+
+* CSA step, bare first, as the sensor is still off
+tran 1n 1u 0 1n
+wrdata loop_bare_step.txt v(probe_driver)
+alter csensor 2p
+tran 1n 1u 0 1n
+wrdata loop_sensor_step.txt v(probe_driver)
 .endc
 .end

@@ -1,4 +1,4 @@
-lufen-charge supply: pad response to a 10 mV supply step, and pad over VDD from 100 kHz to 1 MHz
+lufen-charge supply: pad response to a 10 mV supply step, pad over VDD from 100 kHz to 1 MHz, and at DC
 .include spice/frontend.spice
 .include spice/shaper.spice
 
@@ -35,6 +35,11 @@ echo "step $&step" >> bench.txt
 * pad over VDD
 ac dec 20 100k 1meg
 wrdata supply_ac.txt v(out)
+destroy
+
+* baseline over VDD, read at 1 Hz once 10 mHz and 100 mHz agree with it
+ac dec 1 10m 1
+wrdata supply_dc.txt v(out) v(vdd)
 destroy
 
 * supply step, no event

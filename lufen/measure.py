@@ -203,3 +203,62 @@ def average(t, values, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     samples = np.concatenate(([np.interp(start, t, values)], values[inside], [np.interp(stop, t, values)]))
     return float(np.trapezoid(samples, times) / (stop - start))
+
+
+def step_overshoot(t, v, start, end, settle=0.3e-6, top=(50e-9, 100e-9)):
+    """Overshoot of a rising step in percent of the step, and the step, for an event from start to end.
+
+    The baseline is the mean over `settle` before start and the flat top the mean over `top` after
+    end. The peak is the largest value from start to the end of the flat top, so a step that droops
+    without ringing reads a small positive share.
+    """
+    t, v = _series(t, v, "overshoot")
+    before = _window(t, start - settle, start, "overshoot baseline")
+    flat = _window(t, end + top[0], end + top[1], "overshoot flat top")
+    step = float(np.mean(v[flat]) - np.mean(v[before]))
+    if step <= 0:
+        raise MeasureError("overshoot: the step does not rise")
+    peak = float(np.max(v[(t >= start) & (t <= end + top[1])]))
+    return 100.0 * (peak - np.mean(v[flat])) / step, step
+
+
+def drift(t, v, start, stop):
+    """Change of a waveform across a window, from the least-squares line through it."""
+    t, v = _series(t, v, "drift")
+    inside = _window(t, start, stop, "drift")
+    slope, _ = np.polyfit(t[inside], v[inside], 1)
+    return float(slope * (stop - start))
+
+
+def settling_time(t, v, final, tolerance):
+    """Last time at which a waveform is more than tolerance away from final, interpolated between
+    the samples around it. A waveform still outside at its end, or never outside, fails."""
+    t, v = _series(t, v, "settling")
+    if not tolerance > 0:
+        raise MeasureError("settling: the tolerance must be positive")
+    distance = np.abs(v - final)
+    outside = np.nonzero(distance > tolerance)[0]
+    if outside.size == 0:
+        raise MeasureError("settling: the waveform never leaves the band")
+    k = int(outside[-1])
+    if k == t.size - 1:
+        raise MeasureError("settling: the waveform is outside the band at its end")
+    share = (distance[k] - tolerance) / (distance[k] - distance[k + 1])
+    return float(t[k] + share * (t[k + 1] - t[k]))
+
+
+def low_frequency_ratio(frequency, ratio, at, spread=0.01):
+    """Signed ratio of an ac response at a frequency low enough to stand for DC.
+
+    Every point of the sweep up to `at` must agree with the reading there, and its imaginary part
+    must be small, both within `spread` of its magnitude; otherwise the response is not flat yet and
+    the reading fails.
+    """
+    f, r = _series(frequency, np.asarray(ratio, dtype=complex), "low-frequency ratio")
+    below = f <= at * (1 + 1e-9)
+    if np.count_nonzero(below) < 2 or not np.isclose(f[below][-1], at, rtol=1e-6):
+        raise MeasureError(f"low-frequency ratio: the sweep needs {at:g} Hz and a point below it")
+    value = r[below][-1]
+    if value == 0 or max(np.max(np.abs(r[below] - value)), abs(value.imag)) > spread * abs(value):
+        raise MeasureError(f"low-frequency ratio: the response is not flat up to {at:g} Hz")
+    return float(value.real)

@@ -340,10 +340,17 @@ def _charge_loop(folder, stem):
 
 
 def loop_figures(folder):
-    check_bias(read_values(folder / "bench.txt"))
+    values = read_values(folder / "bench.txt")
+    check_bias(values)
     figures = _charge_loop(folder, "loop_sensor")
     bare, bare_crossing = measure.phase_margin(*_loop(folder, "loop_bare"))
-    return {**figures, "pm_bare_deg": bare, "unity_bare_mhz": bare_crossing / 1e6}
+    figures.update({"pm_bare_deg": bare, "unity_bare_mhz": bare_crossing / 1e6})
+
+    event = one(values, "event_start"), one(values, "event_end")
+    for case, name in (("sensor", "csa_overshoot_pct"), ("bare", "csa_overshoot_bare_pct")):
+        table = read_table(folder / f"loop_{case}_step.txt")
+        figures[name], _ = measure.step_overshoot(column(table, "time"), column(table, "v(probe_driver)"), *event)
+    return figures
 
 
 def core_loop_figures(folder):
@@ -405,12 +412,21 @@ def supply_figures(folder):
     ratio = np.abs(column(table, "v(out)"))
     if frequency[0] > 1.001e5 or frequency[-1] < 0.999e6:
         raise MeasureError("supply: the ac run does not cover 100 kHz to 1 MHz")
+
+    table = read_table(folder / "supply_dc.txt")
+    baseline = measure.low_frequency_ratio(np.real(column(table, "frequency")),
+                                           column(table, "v(out)") / column(table, "v(vdd)"), 1.0)
     return {
         "step_e": abs(moved) / gain / measure.ELECTRON_CHARGE,
         "step_mv": abs(moved) * 1e3,
         "gain_mv_fc": gain * 1e-12,
         "pad_vdd_db": 20 * math.log10(float(np.max(ratio))),
+        "baseline_mv_v": baseline * 1e3,
     }
+
+
+# largest pad drift over the quiet window for a baseline that settling can be read against
+BASELINE_DRIFT = 0.2e-3
 
 
 def power_figures(folder):
@@ -419,7 +435,18 @@ def power_figures(folder):
     time, window = column(table, "time"), (one(values, "quiet_start"), one(values, "quiet_stop"))
     check_bias({"iref": [measure.average(time, column(table, "i(vmon)"), *window)]})
     current = measure.average(time, -column(table, "i(vdd)"), *window)
-    return {"supply_mw": one(values, "vdd") * current * 1e3, "supply_ua": current * 1e6}
+
+    # settling is counted from 0, where the deck starts the supply ramp
+    pad = column(table, "v(out)")
+    final = measure.average(time, pad, *window)
+    drift = abs(measure.drift(time, pad, *window))
+    if drift > BASELINE_DRIFT:
+        raise MeasureError(f"power: the pad drifts by {drift * 1e3:.3g} mV over the quiet window")
+    settle = measure.settling_time(time, pad, final, 1e-3)
+    if settle >= window[0]:
+        raise MeasureError("power: the pad settles within 1 mV only inside the quiet window")
+    return {"supply_mw": one(values, "vdd") * current * 1e3, "supply_ua": current * 1e6,
+            "settle_ms": settle * 1e3, "baseline_drift_mv": drift * 1e3}
 
 
 BENCHES = {

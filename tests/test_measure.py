@@ -310,3 +310,103 @@ def test_gain_outside_the_sweep_fails():
     f = np.logspace(4, 7, 31)
     with pytest.raises(MeasureError, match="outside the sweep"):
         measure.gain_db_at(f, np.ones_like(f), 1e3)
+
+
+# step overshoot
+
+def ringing_step(t, start, end, height, overshoot, droop=4e-6):
+    """A step that ramps up between start and end and rings once about its top, decaying slowly."""
+    x = np.clip(t - end, 0, None)
+    ramp = np.clip((t - start) / (end - start), 0, 1)
+    ring = overshoot * np.sin(2 * np.pi * x / 20e-9) * (x < 10e-9)
+    return 0.35 + height * (ramp + ring) * np.exp(-x / droop)
+
+
+def test_overshoot_of_one_ring_against_the_flat_top():
+    t = np.linspace(0, 1e-6, 10001)
+    v = ringing_step(t, 0.5e-6, 0.511e-6, 0.05, 0.2, droop=1.0)
+    overshoot, step = measure.step_overshoot(t, v, 0.5e-6, 0.511e-6)
+    assert overshoot == pytest.approx(20.0, abs=0.01)
+    assert step == pytest.approx(0.05, rel=1e-6)
+
+
+def test_overshoot_of_a_drooping_step_without_ringing_is_its_small_droop():
+    # the peak at the event's end stands 75 ns of a 4 us decay above the flat top's mean
+    t = np.linspace(0, 1e-6, 10001)
+    v = ringing_step(t, 0.5e-6, 0.511e-6, 0.05, 0.0)
+    overshoot, step = measure.step_overshoot(t, v, 0.5e-6, 0.511e-6)
+    assert overshoot == pytest.approx(100 * (math.exp(75e-9 / 4e-6) - 1), rel=1e-3)
+    assert step == pytest.approx(0.05 * math.exp(-75e-9 / 4e-6), rel=1e-3)
+
+
+def test_overshoot_refuses_a_falling_step():
+    t = np.linspace(0, 1e-6, 10001)
+    v = 0.7 - ringing_step(t, 0.5e-6, 0.511e-6, 0.05, 0.2)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.step_overshoot(t, v, 0.5e-6, 0.511e-6)
+
+
+def test_overshoot_needs_the_flat_top():
+    t = np.linspace(0, 0.58e-6, 5801)
+    with pytest.raises(MeasureError, match="flat top"):
+        measure.step_overshoot(t, ringing_step(t, 0.5e-6, 0.511e-6, 0.05, 0.2), 0.5e-6, 0.511e-6)
+
+
+# settling and drift
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_of_an_exponential_tail_keeps_its_sign(sign):
+    t = np.linspace(0, 3e-3, 10001)
+    v = 0.54 - sign * 0.1 * np.exp(-t / 270e-6)
+    expected = sign * 0.1 * (math.exp(-2.9e-3 / 270e-6) - math.exp(-3e-3 / 270e-6))
+    assert measure.drift(t, v, 2.9e-3, 3e-3) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_of_an_exponential_from_either_side(sign):
+    # 540 mV away at 0, within 1 mV after 270 us times ln(540)
+    t = np.linspace(0, 3e-3, 10001)
+    v = 0.54 - sign * 0.54 * np.exp(-t / 270e-6)
+    assert measure.settling_time(t, v, 0.54, 1e-3) == pytest.approx(270e-6 * math.log(540), rel=1e-3)
+
+
+def test_settling_time_takes_the_last_excursion():
+    t = np.linspace(0, 3e-3, 10001)
+    v = np.full_like(t, 0.54)
+    v[(t > 0.2e-3) & (t < 0.3e-3)] -= 0.01
+    v[(t > 1.2e-3) & (t < 1.5e-3)] += 0.002
+    assert measure.settling_time(t, v, 0.54, 1e-3) == pytest.approx(1.5e-3, abs=0.3e-6)
+
+
+def test_settling_time_fails_outside_the_band_at_the_end():
+    t = np.linspace(0, 3e-3, 10001)
+    v = 0.54 - 0.54 * np.exp(-t / 600e-6)
+    with pytest.raises(MeasureError, match="at its end"):
+        measure.settling_time(t, v, 0.54, 1e-3)
+
+
+def test_settling_time_fails_for_a_waveform_that_never_moved():
+    t = np.linspace(0, 3e-3, 10001)
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.settling_time(t, np.full_like(t, 0.54), 0.54, 1e-3)
+
+
+# ratio at DC from an ac sweep
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_low_frequency_ratio_keeps_the_sign(sign):
+    f = np.array([0.01, 0.1, 1.0])
+    ratio = sign * 0.8 / (1 + 1j * f / 600)
+    assert measure.low_frequency_ratio(f, ratio, 1.0) == pytest.approx(sign * 0.8, rel=1e-5)
+
+
+def test_low_frequency_ratio_refuses_a_response_that_still_moves():
+    f = np.array([0.01, 0.1, 1.0])
+    with pytest.raises(MeasureError, match="not flat"):
+        measure.low_frequency_ratio(f, 0.8 / (1 + 1j * f / 10), 1.0)
+
+
+def test_low_frequency_ratio_needs_its_frequency():
+    f = np.array([0.01, 0.1, 10.0])
+    with pytest.raises(MeasureError, match="needs 1 Hz"):
+        measure.low_frequency_ratio(f, np.full(3, 0.8 + 0j), 1.0)

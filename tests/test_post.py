@@ -316,12 +316,42 @@ def test_startup_with_a_dead_reference_gives_no_kick_figure(tmp_path):
     assert figures == {"iref_ua": 0.0}
 
 
-def test_power_figures(tmp_path):
-    t = np.linspace(0, 600e-6, 6001)
+def power_run(folder, tau=270e-6):
+    """A pad that rises from 0 towards 0.54 V with time constant tau after the supply ramp."""
+    t = np.linspace(0, 3e-3, 10001)
     supply = -np.where(t < 100e-6, 1e-3, 450e-6)
-    write_values(tmp_path / "bench.txt", [("vdd", 1.2), ("quiet_start", 500e-6), ("quiet_stop", 600e-6)])
-    write_table(tmp_path / "power.txt", {"time": t, "i(vdd)": supply, "i(vmon)": np.full_like(t, 8e-6)})
-    assert post.power_figures(tmp_path)["supply_mw"] == pytest.approx(0.54, rel=1e-9)
+    write_values(folder / "bench.txt", [("vdd", 1.2), ("quiet_start", 2.9e-3), ("quiet_stop", 3e-3)])
+    write_table(folder / "power.txt", {"time": t, "i(vdd)": supply, "i(vmon)": np.full_like(t, 8e-6),
+                                       "v(out)": 0.54 * (1 - np.exp(-t / tau))})
+
+
+def test_power_figures(tmp_path):
+    power_run(tmp_path)
+    figures = post.power_figures(tmp_path)
+    assert figures["supply_mw"] == pytest.approx(0.54, rel=1e-9)
+    assert figures["supply_ua"] == pytest.approx(450.0, rel=1e-9)
+    # 540 mV away at the ramp, within 1 mV of the quiet window's mean (10 uV short of the end) after
+    # 270 us times ln(540 / 1.01)
+    residue = 540 * 0.27 / 0.1 * (math.exp(-2.9 / 0.27) - math.exp(-3 / 0.27))
+    assert figures["settle_ms"] == pytest.approx(0.270 * math.log(540 / (1 + residue)), rel=1e-4)
+    assert figures["baseline_drift_mv"] == pytest.approx(
+        540 * (math.exp(-2.9e-3 / 270e-6) - math.exp(-3e-3 / 270e-6)), rel=0.01)
+
+
+def test_power_figures_refuse_a_pad_still_drifting_at_the_end(tmp_path):
+    # 0.3 mV of drift over the quiet window
+    power_run(tmp_path, tau=500e-6)
+    with pytest.raises(MeasureError, match="drifts by 0.29"):
+        post.power_figures(tmp_path)
+
+
+def test_power_figures_need_the_pad(tmp_path):
+    power_run(tmp_path)
+    table = post.read_table(tmp_path / "power.txt")
+    del table["v(out)"]
+    write_table(tmp_path / "power.txt", table)
+    with pytest.raises(MeasureError, match="no column 'v\\(out\\)'"):
+        post.power_figures(tmp_path)
 
 
 # the probe arithmetic against the simulator, on a loop with a known margin
@@ -345,6 +375,18 @@ def test_double_injection_on_a_simulated_two_pole_loop(tmp_path, ngspice):
     assert measure.gain_db_at(frequency, gain, 10e3) == pytest.approx(63.01, abs=0.02)
 
 
+def write_loop_steps(folder, sensor, bare):
+    """CSA steps of 50 mV for an event from 0.5 to 0.511 us, each ringing once by the share given."""
+    with open(folder / "bench.txt", "a") as bench:
+        bench.write("event_start 0.5e-6\nevent_end 0.511e-6\n")
+    t = np.linspace(0, 1e-6, 10001)
+    x = np.clip(t - 0.511e-6, 0, None)
+    for case, overshoot in (("sensor", sensor), ("bare", bare)):
+        ring = overshoot * np.sin(2 * np.pi * x / 20e-9) * (x < 10e-9)
+        step = 0.35 + 0.05 * (np.clip((t - 0.5e-6) / 11e-9, 0, 1) + ring)
+        write_table(folder / f"loop_{case}_step.txt", {"time": t, "v(probe_driver)": step})
+
+
 @pytest.mark.parametrize("bench, stems", [("loop", ["loop_sensor", "loop_bare"]), ("core_loop", ["core_loop"])])
 def test_loop_benches_read_the_simulated_two_pole_loop(tmp_path, ngspice, bench, stems):
     subprocess.run([ngspice, "-b", str(CASES / "two_pole_loop.sp")], cwd=tmp_path, check=True,
@@ -352,10 +394,29 @@ def test_loop_benches_read_the_simulated_two_pole_loop(tmp_path, ngspice, bench,
     for stem in stems:
         for side in ("v", "i"):
             shutil.copy(tmp_path / f"two_pole_{side}.txt", tmp_path / f"{stem}_{side}.txt")
+    if bench == "loop":
+        write_loop_steps(tmp_path, 0.05, 0.3)
     figures = post.BENCHES[bench](tmp_path)
     assert figures["pm_deg"] == pytest.approx(45.0, abs=0.2)
     assert figures["unity_mhz"] == pytest.approx(10.0, rel=1e-2)
     assert figures["gain_10k_db"] == pytest.approx(63.01, abs=0.02)
+
+
+@pytest.mark.parametrize("sensor, bare", [(0.05, 0.3), (0.3, 0.05)])
+def test_loop_reads_each_overshoot_from_its_own_step(tmp_path, ngspice, sensor, bare):
+    subprocess.run([ngspice, "-b", str(CASES / "two_pole_loop.sp")], cwd=tmp_path, check=True,
+                   capture_output=True)
+    for stem in ("loop_sensor", "loop_bare"):
+        for side in ("v", "i"):
+            shutil.copy(tmp_path / f"two_pole_{side}.txt", tmp_path / f"{stem}_{side}.txt")
+    write_loop_steps(tmp_path, sensor, bare)
+    figures = post.loop_figures(tmp_path)
+    assert figures["csa_overshoot_pct"] == pytest.approx(100 * sensor, abs=0.01)
+    assert figures["csa_overshoot_bare_pct"] == pytest.approx(100 * bare, abs=0.01)
+
+    (tmp_path / "loop_bare_step.txt").unlink()
+    with pytest.raises(MeasureError, match="loop_bare_step.txt: missing"):
+        post.loop_figures(tmp_path)
 
 
 def test_core_loop_refuses_a_missing_current_run(tmp_path, ngspice):
@@ -463,7 +524,7 @@ def test_csa_op_refuses_a_missing_file(tmp_path, name):
         post.csa_op_figures(tmp_path)
 
 
-def write_supply(folder, moved=1.2e-3, ratio=(0.05, 0.2, 0.1)):
+def write_supply(folder, moved=1.2e-3, ratio=(0.05, 0.2, 0.1), baseline=0.85):
     write_values(folder / "bench.txt", [("iref", 8e-6), ("vdd", 1.2), ("charge", 10e-15), ("t_event", 2e-6),
                                         ("t_step", 2e-6), ("step", 0.01)])
     pulse_time = np.linspace(0, 8e-6, 16001)
@@ -474,6 +535,10 @@ def write_supply(folder, moved=1.2e-3, ratio=(0.05, 0.2, 0.1)):
                                              "v(out)": cr_rc(step_time, 2e-6, 50e-9, moved, 0.7, 1)})
     frequency = np.array([1e5, 3e5, 1e6])
     write_table(folder / "supply_ac.txt", {"frequency": frequency + 0j, "v(out)": np.array(ratio) * (1 + 1j) / math.sqrt(2)})
+    frequency = np.array([0.01, 0.1, 1.0])
+    write_table(folder / "supply_dc.txt", {"frequency": frequency + 0j,
+                                           "v(out)": baseline / (1 + 1j * frequency / 600),
+                                           "v(vdd)": np.ones(3) + 0j})
 
 
 def test_supply_figures(tmp_path):
@@ -484,13 +549,15 @@ def test_supply_figures(tmp_path):
     assert figures["step_mv"] == pytest.approx(1.2, rel=1e-3)
     assert figures["step_e"] == pytest.approx(1387.1, rel=1e-3)
     assert figures["pad_vdd_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
+    assert figures["baseline_mv_v"] == pytest.approx(850.0, rel=1e-5)
 
 
 def test_supply_figures_print_a_fall_as_its_size(tmp_path):
-    write_supply(tmp_path, moved=-0.6e-3, ratio=(0.3, 0.2, 0.1))
+    write_supply(tmp_path, moved=-0.6e-3, ratio=(0.3, 0.2, 0.1), baseline=-0.12)
     figures = post.supply_figures(tmp_path)
     assert figures["step_mv"] == pytest.approx(0.6, rel=1e-3)
     assert figures["pad_vdd_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+    assert figures["baseline_mv_v"] == pytest.approx(-120.0, rel=1e-5)
 
 
 def test_supply_figures_refuse_a_short_ac_run(tmp_path):
@@ -501,8 +568,17 @@ def test_supply_figures_refuse_a_short_ac_run(tmp_path):
         post.supply_figures(tmp_path)
 
 
-def test_supply_figures_refuse_a_missing_step_run(tmp_path):
+@pytest.mark.parametrize("name", ["supply_step.txt", "supply_dc.txt"])
+def test_supply_figures_refuse_a_missing_run(tmp_path, name):
     write_supply(tmp_path)
-    (tmp_path / "supply_step.txt").unlink()
-    with pytest.raises(MeasureError, match="missing"):
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match=f"{name}: missing"):
+        post.supply_figures(tmp_path)
+
+
+def test_supply_figures_refuse_a_garbled_dc_run(tmp_path):
+    write_supply(tmp_path)
+    text = (tmp_path / "supply_dc.txt").read_text().splitlines(keepends=True)
+    (tmp_path / "supply_dc.txt").write_text("".join(text[:-1]))
+    with pytest.raises(MeasureError, match="fewer than three rows|needs 1 Hz"):
         post.supply_figures(tmp_path)
