@@ -168,8 +168,9 @@ Crossings on the extracted core:
      - The filtered gate lines of the CSA need time to settle after power-up.
      - minor
      - RC chosen for a settling time under 500 us.
-     - CSA development runs: output within 1 mV after 138 to 336 us. The power bench averages from
-       500 us to 600 us after the supply ramp.
+     - CSA development runs: output within 1 mV after 138 to 336 us. The power bench now runs 3 ms
+       from the supply ramp and averages over its last 100 us, where the pad drifts by less than
+       0.01 mV (``baseline_drift_mv``, which fails above 0.2 mV).
    * - A4
      - The op-amp's own noise reaches the pad with a noise gain of 1 up to its closed-loop bandwidth,
        a quarter of the pad noise above 1 MHz.
@@ -211,13 +212,20 @@ Crossings on the extracted core:
      - With no sensor the charge loop has 50 to 57 degrees and the CSA step overshoots by 28 to 39%.
      - minor
      - No row. The loop bench prints the bare-input margin; the overshoot goes in the datasheet.
-     - loop bench, pm_bare_deg: 50.1 to 56.0 degrees on the extracted core, 49.2 degrees at ss -40 C 1.32 V. The overshoot is not yet printed.
+     - loop bench, pm_bare_deg: 50.1 to 56.0 degrees on the extracted core, 49.2 degrees at ss -40 C 1.32 V.
+       csa_overshoot_bare_pct: 7.4 to 15.1% for the bench's 10 ns event (0.001 to 0.14% with the
+       sensor). The review read 28 to 39% on the first cut. The figure depends on the event's
+       edges, and the bench's 10 ns event smooths part of the ringing. The datasheet gives the
+       margin and the overshoot with the event named.
    * - F5
      - After a supply ramp the pad takes about 1.5 ms at slow_cold to rest within 3 mV of its
        baseline.
      - minor
-     - The settling time goes into a bench and the datasheet with the model and datasheet work.
-     - Pending (``datasheet`` in ``signoff/pending``).
+     - The power bench prints the time from the start of the ramp until the pad stays within 1 mV of
+       its final baseline (``settle_ms``), and the datasheet gives it.
+     - power bench, settle_ms: 1.15 ms at tt, 1.79 ms at slow_cold and 0.69 ms at fast_hot on the
+       extracted core (``signoff sim`` of the power bench at each corner; CI runs it at tt only,
+       where its row is).
    * - F6
      - The channel draws 675 uA at tt, against the specification's about 400 uA.
      - minor
