@@ -7,7 +7,7 @@ PYTHON ?= python3
 DRAWN := csa fbnet
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist layout rules sim test plots clean
+.PHONY: netlist layout rules model pileup linearity-fine sim test plots clean
 
 netlist: $(NETLISTS)
 
@@ -35,6 +35,27 @@ build/layout/%.gds: layout/%.tcl layout/reslayers.py
 # our own measurement of LU.b and the wide-line spacing, held to the specification's limits
 rules: layout
 	$(PYTHON_EXE) layout/kit_rules.py --check $(DRAWN:%=build/layout/%.gds)
+
+# the channel's Verilog-A model; the model bench compiles its own copy from the same source
+model: build/model/lufen_charge.osdi
+
+build/model/lufen_charge.osdi: model/lufen_charge.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH"; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
+
+# Sweeps on the model, with parameters fitted at tt by the model bench. FIT=folder reuses the
+# folder of an earlier `signoff sim ... model --corner tt --out folder`; PLOT_PYTHON needs matplotlib.
+FIT ?=
+PLOT_PYTHON ?= $(PYTHON)
+FIT_FOLDER = $(if $(FIT),$(FIT),build/model/fit)
+
+pileup linearity-fine: model $(if $(FIT),,netlist layout)
+	$(if $(FIT),,signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/fit)
+	$(PYTHON) -m lufen.sweeps $@ $(FIT_FOLDER)/spec/model/tt/model_params.txt build/model/$@
+	$(if $(filter pileup,$@),$(PLOT_PYTHON) doc/pileup.py build/model/pileup)
 
 sim: netlist
 	signoff sim $(CONFIG) pulse --corner tt --samples 0
