@@ -65,6 +65,7 @@ test: netlist
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lufen_charge/spec
+	$(PYTHON) doc/enc_peaking.py build/signoff/lufen_charge/spec --work build/enc_peaking
 
 clean:
 	rm -rf build

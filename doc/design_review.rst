@@ -112,8 +112,11 @@ Crossings on the extracted core:
    * - R9
      - A lumped CR-RC model misses the guarded line's 7% on the peak.
      - serious
-     - Not built in this step: the model and its bench are on the pending list.
-     - model bench (pending)
+     - The model carries Rf as 25 RC sections of two legs each (11 over ground, 14 with their
+       capacitance on the CSA output), with the leg's R and C from a bench of one leg at the corner
+       and the leg counts read from the fbnet netlist, not fitted to the channel's peak.
+     - model bench (model_gain): 0.05% at tt, 0.27% at slow_cold and 0.28% at fast_hot against the
+       extracted core (CI run). Met.
    * - R10
      - A 1 ms ramp at a 1 ns step cap costs hours of CPU.
      - minor
@@ -229,8 +232,10 @@ Crossings on the extracted core:
    * - F6
      - The channel draws 675 uA at tt, against the specification's about 400 uA.
      - minor
-     - Within the 1 mW row. The datasheet will state the current and why.
-     - power bench: 0.81 mW at tt on the extracted core.
+     - Within the 1 mW row. The datasheet states the current and why, in its section on what changed
+       from the resistive-load original.
+     - power bench: 0.81 mW (674 uA) at tt on the extracted core; 450 and 982 uA at slow_cold and
+       fast_hot (``signoff sim``).
    * - F7
      - The op-amp's output PMOS sits at the triode edge at rest at ff 85 C 1.08 V; the pulse swings away
        from it.
@@ -240,9 +245,11 @@ Crossings on the extracted core:
    * - F8
      - ``csa_step_mv_fc`` reads 5.52 mV/fC at tt, while the flat top after the event reads 4.99 mV/fC.
      - minor
-     - The model will take the true charge gain from the flat top; until then the figure is printed
-       as the decay height that it is.
-     - Pending with the model (``model`` in ``signoff/pending``).
+     - The model takes Cf from the flat top 50 to 100 ns after the event, and scales it so that its
+       own flat top equals the transistors'. ``csa_step_mv_fc`` is printed as the decay height that
+       it is and never feeds the model.
+     - model bench: CSA flat top 4.965 mV/fC at tt in the model and on the transistors (4.523 and
+       5.501 at slow_cold and fast_hot), Cf 200.5 fF at tt.
    * - F9
      - Four leaf cells were typed out by scripts, with two- and three-line reasons a device.
      - minor

@@ -152,3 +152,31 @@ Noise shares overstated the buffer fourfold
    spectrum by up to a factor of four, while the total agreed with the integrated spectrum. Fix: the
    noise bench writes every device's spectrum to a rawfile and integrates each one the way the ENC is
    integrated; it refuses a run whose device powers do not add up to the total within 1%.
+
+Power bench read a pad that had not settled
+   The power bench averaged its current from 500 to 600 us after the supply ramp, while the pad was
+   still drifting by 22.9 mV over that window at tt and needed 1.8 ms at slow_cold to come within
+   1 mV. The current moved by 1% at most, but the window was not at rest. Fix: the run lasts 3 ms, and
+   the bench refuses a quiet window in which the pad drifts by more than 0.2 mV.
+
+Model
+-----
+
+Model missed the shaper by up to 7% with real poles
+   One zero over three real poles could not follow the shaper's transfer, because the two shaping
+   poles are nearly equal and the fitted pair is slightly complex (q just above 0.5). Fix: the shaper
+   is K (1 + s tz) over two pole pairs, each with its time constant and q.
+
+Clipped model CSA slewed back over microseconds
+   The first model limited the amplifier's drive at the swing limits, so a clipped output wound up and
+   returned over tau_a = A0/(2 pi GBW), about 5 us. Fix: the limit acts on the output and holds the
+   state, so the model recovers at once, as the transistors do.
+
+Smooth limits bent small signals
+   A softplus limit whose knee reached into the signal range bent a 10 fC pulse by 0.2%. Fix: a
+   parabola joins the line to each level, so a signal more than one knee from a level is untouched.
+
+Bias did not start in the model's DC sweep
+   A ``.dc`` sweep of the CSA input current left the beta multiplier in its zero-current state, so Rf
+   at DC and the CSA's limits read wrong. Fix: slow current ramps in a transient from rest, one for
+   each direction.

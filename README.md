@@ -22,66 +22,70 @@ drives the pad.
 
 ## Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is written for a designer who places the
+channel: pins, operating conditions, every figure over the corners, the main curves, the model, the
+noise budget and what changed from the resistive-load original.
+
 The charge amplifier (`csa`) and its feedback network (`fbnet`) are drawn. Every row of the
 channel runs on their extracted netlists (capacitance only), with the schematics of the other four
-cells; that is "extracted core" below. The figures are from the run `signoff run
-signoff/lufen_charge.toml` of 2026-12-25 (signoff 1.6c, started by `.ci/run`). Each row gives the range
-over its corners, tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff,
-1.32 V, 85 C, bcs passives), or over its mismatch samples.
+cells; that is "extracted" below. "CI" is the run `signoff run signoff/lufen_charge.toml` of
+@@DATE@@ (signoff 1.6c, started by `.ci/run` on a clean clone), "CI (core)" the run of
+`signoff/core.toml` in it and "make rules" our own measurement of two kit rules in it. Min, Typ and
+Max span the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot
+(ff, 1.32 V, 85 C, bcs passives), or the mismatch samples where the conditions say so; Typ is tt.
+The table is the datasheet's.
 
-| Row | Limit | Result | Worst at | Netlist |
-|---|---|---|---|---|
-| Peaking time, 10 fC, tt | 0.9 to 1.1 us | 0.98 us | tt | extracted core |
-| Peaking time, 10 fC | 0.7 to 1.3 us | 0.77 to 1.21 us | slow_cold | extracted core |
-| Peak gain, 10 fC | 4.5 to 6.5 mV/fC | 5.01 to 5.76 mV/fC | slow_cold | extracted core |
-| Peak gain, 10 mismatch samples | 4.5 to 6.5 mV/fC | 5.37 to 5.40 mV/fC | tt sample 9 | extracted core |
-| INL, 0.5 to 50 fC | at most 1% | 0.010 to 0.035% | slow_cold | extracted core |
-| INL, 5 mismatch samples at each extreme | at most 1% | 0.021 to 0.039% | slow_cold sample 2 | extracted core |
-| INL, stretch | at most 0.3% | 0.035% (met) | slow_cold | extracted core |
-| ENC, 2 pF sensor (estimate from .noise) | at most 300 e- | 213 to 285 e- | fast_hot | extracted core |
-| ENC, stretch | at most 200 e- | 285 e- (missed) | fast_hot | extracted core |
-| Charge-loop phase margin, sensor attached | at least 60 deg | 70.2 to 72.7 deg | slow_cold | extracted core |
-| Shaper op-amp phase margin, whole channel | at least 60 deg | 73.9 to 76.4 deg | fast_hot | extracted core |
-| Reference current after 10 us and 1 ms ramps | 3 to 30 uA | 4.9 to 10.5 uA | slow_cold, -40 C, 1.08 V | extracted core |
-| Start-up injection left after settling | at most 1% | 2e-4% at most | fast_hot, 85 C, 1.32 V | extracted core |
-| Residue from 12 us after 50 fC | at most 1% | 0.018 to 0.042% | tt | extracted core |
-| Residue, 10 mismatch samples | at most 1% | 0.056% at most | tt sample 7 | extracted core |
-| Supply power, tt | at most 1 mW | 0.81 mW | tt | extracted core |
-| Model against transistors, gain at 10 fC | at most 3% | not built | | |
-| CSA step per fC, 50 fC against 10 fC (project row) | at most 0.5% | 0.010 to 0.020% | fast_hot | extracted core |
-| Bias block's share of the pad noise power (project row) | at most 10% | 3.0 to 3.7% | slow_cold | extracted core |
-| Smallest CSA saturation margin (project row) | at least 20 mV | 31.6 to 51.5 mV | fast_hot (MN3) | extracted core |
-| The same, 10 mismatch samples (project row) | at least 20 mV | 43.9 mV at least | tt sample 6 | extracted core |
-| Charge-loop gain at 10 kHz (project row) | at least 60 dB | 67.2 to 79.8 dB | fast_hot | extracted core |
-| 10 mV supply step, as charge (project row) | at most 300 e- | 1591 to 1616 e- (missed) | slow_cold | extracted core |
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Peak gain | 10 fC | 5.01 | 5.38 | 5.76 | mV/fC | 4.5 to 6.5 | extracted, CI |
+| Peak gain, mismatch | 10 fC, tt, 10 samples | 5.37 |  | 5.40 | mV/fC | 4.5 to 6.5 | extracted, CI |
+| Peaking time | 10 fC | 0.77 | 0.98 | 1.21 | us | 0.7 to 1.3, and 0.9 to 1.1 at tt | extracted, CI |
+| INL, share of full scale | 0.5 to 50 fC | 0.010 | 0.010 | 0.035 | % | at most 1 (stretch: 0.3, met) | extracted, CI |
+| INL, mismatch | 5 samples at slow_cold and at fast_hot | 0.021 |  | 0.039 | % | at most 1 | extracted, CI |
+| ENC, estimate from .noise | 2 pF sensor, nominal 1 us peaking | 213 | 250 | 285 | e- rms | at most 300 (stretch: 200, missed) | extracted, CI |
+| Charge-loop phase margin | 2 pF sensor | 70.2 | 71.4 | 72.7 | deg | at least 60 | extracted, CI |
+| Shaper op-amp phase margin | whole channel, pad loaded | 73.9 | 75.2 | 76.4 | deg | at least 60 | extracted, CI |
+| Reference current after a supply ramp | 10 us and 1 ms ramps, 1.08 and 1.32 V, -40 and 85 C | 4.9 |  | 10.5 | uA | 3 to 30 | extracted, CI |
+| Start-up injection left after settling | as above, share of the reference current |  |  | 0.0002 | % | at most 1 | extracted, CI |
+| Residue 12 to 60 us after a 50 fC event | share of the peak, undershoot included | 0.018 | 0.042 | 0.042 | % | at most 1 | extracted, CI |
+| Residue, mismatch | tt, 10 samples | 0.015 |  | 0.056 | % | at most 1 | extracted, CI |
+| Supply power at rest | tt |  | 0.81 |  | mW | at most 1 at tt | extracted, CI |
+| Model against transistors, peak gain | 10 fC, tt |  | 0.05 |  | % | at most 3 at tt | model and extracted, CI |
+| CSA step per fC, 50 fC against 10 fC (own row) |  | 0.010 | 0.010 | 0.020 | % | at most 0.5 | extracted, CI |
+| Bias block's share of the pad noise power (own row) |  | 3.0 | 3.1 | 3.7 | % | at most 10 | extracted, CI |
+| Smallest CSA saturation margin (own row) | at rest | 31.6 | 51.5 | 51.5 | mV | at least 20 | extracted, CI |
+| Smallest CSA saturation margin, mismatch (own row) | tt, 10 samples | 43.9 |  | 52.8 | mV | at least 20 | extracted, CI |
+| Charge-loop gain at 10 kHz (own row) | 2 pF sensor | 67.2 | 73.3 | 79.8 | dB | at least 60 | extracted, CI |
+| 10 mV supply step, as charge (own row) | 10 ns edges, against the 10 fC pad gain | 1591 | 1592 | 1616 | e- | at most 300 (missed) | extracted, CI |
+| Model residue after a 50 fC event (own row) | share of the peak | 0.011 | 0.022 | 0.052 | % | at most 1 | model, CI |
+| Drawn core's charge-loop phase margin (own row) | 2 pF sensor, bias and shaper attached | 70.2 |  | 72.7 | deg | at least 60 | extracted, CI (core) |
+| Largest distance from N+ to a substrate tie, LU.b (own row) | drawn core |  | 12.53 |  | um | at most 20 | layout, make rules |
+| Wide-line spacing violations (own row) | drawn core, Metal1 to Metal5 and TopMetal2 |  | 0 |  |  | 0 | layout, make rules |
 
 The ENC is an estimate: the pad noise from `.noise`, integrated from 1 Hz to 100 MHz, over the pad gain
 of a 10 fC pulse at the same operating point. The stretch rows gate nothing. The ENC stretch row is out
-of reach while Rf alone gives about 240 e- at fast_hot (73% of the pad noise power there). The supply
-step row is missed: the CSA's share of the supply ripple fell about tenfold, but the shaper op-amp,
-the buffer and the baseline reference still give about 1,600 e- (`doc/attempts/supply_step.rst`). The
-pad follows VDD at -19.0 to -20.3 dB between 100 kHz and 1 MHz.
+of reach while the 20 MOhm line alone gives 181 to 243 e-. The supply step row is missed: the CSA's
+share of the supply ripple fell about tenfold, but the shaper op-amp, the buffer and the baseline
+reference still give about 1,600 e- (`doc/attempts/supply_step.rst`). signoff takes no figure from
+`layout/kit_rules.py`, because it reads the GDS and not the extracted netlist, so the two rule rows
+stay open as `tool:` rows in `signoff/pending` while `make rules` holds them in CI.
 
-The drawn core alone is signed off in `signoff/core.toml` (run of the same day): zero DRC errors in the
-kit's deck and an LVS match for both cells, and a charge-loop phase margin of 70.2 to 72.7 deg over
-the three corners with the bias cell feeding it and the shaper loading it (at least 60 deg, a row of
-the project's own). Our own measurement of two kit rules
-(`layout/kit_rules.py`, run by `make rules`) gives 12.5 um as the largest distance from an N+ area
-outside a well to a substrate tie (LU.b, at most 20 um) and no wide-line spacing violation on Metal1 to
-Metal5 and TopMetal2. signoff takes no figure from that script, because it reads the GDS and not the
-extracted netlist, so its two rows stay open as `tool:` rows in `signoff/pending`.
+The Verilog-A model (`model/lufen_charge.va`, `doc/model.rst`) takes its parameters from block
+benches at each corner and gives the 10 fC gain within 0.3% of the transistors at every corner.
+`make pileup` and `make linearity-fine` run it for the records that are too long for CI. The
+noise-budget module (`lufen/noise_budget.py`) gives En, the flicker corner and ENC against peaking
+time from the En-In model.
 
 ![Pulse at the pad at 10 fC, and the tail after 50 fC](doc/pulse.png)
 
 ![Noise density at the pad](doc/noise.png)
 
+![ENC against peaking time](doc/enc_peaking.png)
+
 ![Peak amplitude against the best-fit line](doc/linearity.png)
 
-The three plots are drawn by `make plots` (`doc/plots.py`, which needs matplotlib) from the same run,
-on the extracted core.
-
-The Verilog-A model, the noise-budget module and the datasheet are not built yet; `signoff/pending`
-lists them and every other open item.
+`make plots` draws the pulse, noise and linearity plots (`doc/plots.py`) from the CI run, and
+`doc/enc_peaking.py` the ENC curve from the same run with the noise-budget module.
 
 ## Layout
 
@@ -101,16 +105,20 @@ Magic leaves out (`layout/reslayers.py`). `layout/picture.py` draws `doc/layout.
 
 ## Using it
 
-    make sim     # the channel at tt for a 10 fC event, with its figures
-    make test    # the measurement code's tests
+    make sim              # the channel at tt for a 10 fC event, with its figures
+    make test             # the tests of the measurement code, the model's fits and the noise module
+    make model            # the Verilog-A model, compiled by OpenVAF into build/model/
+    make pileup           # pile-up on the model, fitted at tt (doc/model.rst has the record)
+    make linearity-fine   # INL in 0.5 fC steps and into clipping on the model
 
 `make netlist` writes the cells' netlists from the xschem schematics into `build/netlist/`, and `make
 layout` builds the drawn cells' GDS into `build/layout/` (Magic, and KLayout's Python as `$PYTHON_EXE`).
-CI runs `.ci/run`, which builds everything, runs `make rules` and `make test` and then `signoff run` on
-each configuration in `signoff/`, and prints the open items and its wall time (16 to 17 minutes on 8 cores).
+CI runs `.ci/run`, which builds everything, runs `make rules`, `make model` and `make test` and then
+`signoff run` on each configuration in `signoff/`, and prints the open items and its wall time
+(@@WALL@@ on 8 cores).
 
-The sign-off tool `signoff` is needed, together with ngspice, xschem, Magic, KLayout and the IHP SG13G2
-PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+The sign-off tool `signoff` is needed, together with ngspice, xschem, Magic, KLayout, OpenVAF and the
+IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
 ## Layout of the repository
@@ -121,7 +129,8 @@ that failed is on the pending list.
 | `layout/` | Magic scripts of the drawn cells, the resistor-layer step, our kit-rule measurement, the layout picture |
 | `spice/` | the levels above them: `shaper` and `frontend` |
 | `benches/` | ngspice testbenches, one for each bench of the specification |
-| `lufen/` | measurements that need more than `.meas`: INL, residue, ENC, phase margin |
+| `lufen/` | measurements that need more than `.meas` (INL, residue, ENC, phase margin), the model's fitting bench and sweeps, the noise-budget module |
+| `model/` | the Verilog-A model of the channel |
 | `signoff/` | the channel's configuration, the drawn core's (`core.toml`), the locked limits and the pending list |
 | `tests/` | tests of the measurements, and the planted faults |
-| `doc/` | design review, design failures, sizing notes, recorded attempts, and the plots with their generators |
+| `doc/` | the datasheet, the model's record, design review, design failures, sizing notes, recorded attempts, and the plots with their generators |
