@@ -44,15 +44,15 @@ Pins
      - Ground and substrate. Every block taps the substrate, so the channel must have one ground.
    * - in
      - analog input
-     - Sensor node. The sensor's other plate goes to vss. It rests at the input device's Vgs (0.3 to
-       0.4 V) and must not be loaded by more than the sensor: every figure is for 2 pF with no leakage.
+     - Sensor node. The sensor's other plate goes to vss. It rests at the input device's Vgs and must
+       not be loaded by more than the sensor: every figure is for 2 pF with no leakage.
    * - out
      - analog output
      - Pad. Rests at 0.54 to 0.86 V and falls about 5.4 mV per fC. Built for 10 pF of pad, ESD and board.
    * - imon
      - monitor
-     - Sinks a copy of the bias reference current (5 to 11 uA). Tie it to vdd, through an ammeter if
-       the current is to be read. It must stay above 0.3 V.
+     - Sinks a copy of the bias reference current (5 to 11 uA) through an NMOS cascode. Tie it to
+       vdd, through an ammeter if the current is to be read, as every bench does.
 
 Operating conditions
 --------------------
@@ -281,7 +281,7 @@ Electrical characteristics
    * - Drawn core's charge-loop phase margin (own row)
      - 2 pF sensor, bias and shaper attached
      - 70.2
-     -
+     - 71.4
      - 72.7
      - deg
      - at least 60
@@ -319,7 +319,7 @@ The runs named in the Source column are these:
    * - Run
      - What was run
    * - CI
-     - ``signoff run signoff/lufen_charge.toml`` of @@DATE@@, started by ``.ci/run`` on a clean clone
+     - ``signoff run signoff/lufen_charge.toml`` of 2026-12-25, started by ``.ci/run`` on a clean clone
        (signoff 1.6c), at tt, slow_cold and fast_hot with its mismatch samples.
    * - CI (core)
      - ``signoff run signoff/core.toml`` in the same CI run: the drawn core alone, with DRC, LVS
@@ -356,19 +356,19 @@ them. Each comes from the extracted core.
      - 674
      - 982
      - uA
-     - power, sim
+     - power, CI (tt), sim
    * - Supply power at rest
      - 0.49
      - 0.81
      - 1.30
      - mW
-     - power, sim
+     - power, CI (tt), sim
    * - Time from the start of a 10 us supply ramp until the pad stays within 1 mV of its baseline
      - 1.79
      - 1.15
      - 0.69
      - ms
-     - power, sim
+     - power, CI (tt), sim
    * - Pad baseline at rest
      - 0.539
      - 0.700
@@ -380,7 +380,7 @@ them. Each comes from the extracted core.
      - +834
      - +854
      - mV/V
-     - supply, sim
+     - supply, CI
    * - Largest pad over VDD, 100 kHz to 1 MHz
      - -19.0
      - -19.6
@@ -410,13 +410,13 @@ them. Each comes from the extracted core.
      - 10.6
      - 7.4
      - %
-     - loop, sim
+     - loop, CI
    * - CSA step overshoot, 2 pF sensor, same event
      - 0.14
      - 0.001
      - 0.012
      - %
-     - loop, sim
+     - loop, CI
    * - Follower gain (pad over shaper output)
      - 0.873
      - 0.869

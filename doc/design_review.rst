@@ -122,8 +122,8 @@ Crossings on the extracted core:
      - minor
      - Every transient caps its step: at a fixed share of its length for the ramps (10,000 steps each),
        and at 2 to 10 ns for the event benches, which changed no figure by more than 1% of its margin.
-     - The whole of ``.ci/run`` on the extracted core took 16 to 17 minutes on 8 cores, 1030 s on a
-       clean clone.
+     - The whole of ``.ci/run`` on the extracted core, with the model bench and six planted faults,
+       took 1565 s on a clean clone with 8 cores (CI run of 2026-12-25).
    * - R11
      - 21 grounded legs leave 0.34 to 0.45% at 12 us; tying the guard to the substrate leaves 6 to 12%.
      - minor

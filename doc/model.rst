@@ -323,6 +323,10 @@ The fitted shaper then carries tz = 8.01 us against 4.01 us, and the run on a pa
 (``signoff sim signoff/lufen_charge.toml model --corner tt --samples 0`` after ``make netlist``, of
 2026-12-25) gave a model residue of 2.259% against 2.259% on the transistors. The
 ``model_recovery`` row fails, as its ``[[fault]]`` entry expects, while the clean design gives 0.022%.
+In the CI run of 2026-12-25 (``signoff run signoff/lufen_charge.toml`` from ``.ci/run`` on a clean
+clone) the fault was caught at 4.71% at slow_cold and failed the row at two of the three corners. At
+fast_hot it gave 0.48%: there Rf Cf is only 2.4 us (rhigh at bcs and 85 C), so the uncancelled tail
+has mostly died out by 12 us, where at slow_cold Rf Cf is 6.4 us.
 
 Limits of the model
 -------------------

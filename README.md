@@ -29,7 +29,7 @@ noise budget and what changed from the resistive-load original.
 The charge amplifier (`csa`) and its feedback network (`fbnet`) are drawn. Every row of the
 channel runs on their extracted netlists (capacitance only), with the schematics of the other four
 cells; that is "extracted" below. "CI" is the run `signoff run signoff/lufen_charge.toml` of
-@@DATE@@ (signoff 1.6c, started by `.ci/run` on a clean clone), "CI (core)" the run of
+2026-12-25 (signoff 1.6c, started by `.ci/run` on a clean clone), "CI (core)" the run of
 `signoff/core.toml` in it and "make rules" our own measurement of two kit rules in it. Min, Typ and
 Max span the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot
 (ff, 1.32 V, 85 C, bcs passives), or the mismatch samples where the conditions say so; Typ is tt.
@@ -58,7 +58,7 @@ The table is the datasheet's.
 | Charge-loop gain at 10 kHz (own row) | 2 pF sensor | 67.2 | 73.3 | 79.8 | dB | at least 60 | extracted, CI |
 | 10 mV supply step, as charge (own row) | 10 ns edges, against the 10 fC pad gain | 1591 | 1592 | 1616 | e- | at most 300 (missed) | extracted, CI |
 | Model residue after a 50 fC event (own row) | share of the peak | 0.011 | 0.022 | 0.052 | % | at most 1 | model, CI |
-| Drawn core's charge-loop phase margin (own row) | 2 pF sensor, bias and shaper attached | 70.2 |  | 72.7 | deg | at least 60 | extracted, CI (core) |
+| Drawn core's charge-loop phase margin (own row) | 2 pF sensor, bias and shaper attached | 70.2 | 71.4 | 72.7 | deg | at least 60 | extracted, CI (core) |
 | Largest distance from N+ to a substrate tie, LU.b (own row) | drawn core |  | 12.53 |  | um | at most 20 | layout, make rules |
 | Wide-line spacing violations (own row) | drawn core, Metal1 to Metal5 and TopMetal2 |  | 0 |  |  | 0 | layout, make rules |
 
@@ -85,7 +85,9 @@ time from the En-In model.
 ![Peak amplitude against the best-fit line](doc/linearity.png)
 
 `make plots` draws the pulse, noise and linearity plots (`doc/plots.py`) from the CI run, and
-`doc/enc_peaking.py` the ENC curve from the same run with the noise-budget module.
+`doc/enc_peaking.py` the ENC curve from the same run with the noise-budget module. The plots need
+matplotlib (`doc/requirements.txt`), which CI does not install; give `make plots` and `make pileup`
+a Python that has it with `PYTHON=` and `PLOT_PYTHON=`.
 
 ## Layout
 
@@ -115,7 +117,7 @@ Magic leaves out (`layout/reslayers.py`). `layout/picture.py` draws `doc/layout.
 layout` builds the drawn cells' GDS into `build/layout/` (Magic, and KLayout's Python as `$PYTHON_EXE`).
 CI runs `.ci/run`, which builds everything, runs `make rules`, `make model` and `make test` and then
 `signoff run` on each configuration in `signoff/`, and prints the open items and its wall time
-(@@WALL@@ on 8 cores).
+(1565 s on a clean clone with 8 cores, of which the planted faults take 880 s).
 
 The sign-off tool `signoff` is needed, together with ngspice, xschem, Magic, KLayout, OpenVAF and the
 IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
