@@ -1,7 +1,4 @@
-"""Draws doc/pileup.png, the model's pile-up: two 10 fC events against spacing, and random trains against rate.
-
-Run as `python3 doc/pileup.py build/model/pileup` after `make pileup`; it reads pairs.txt and trains.txt there.
-"""
+"""Draws doc/pileup.png from build/model/pileup after make pileup: two 10 fC events, and random trains."""
 
 import sys
 from pathlib import Path

@@ -1,9 +1,4 @@
-"""Fits the channel's Verilog-A model at one corner and holds it against the transistors.
-
-Run as `python3 -m lufen.model` from the model command bench. Block benches on the netlist under
-test give the parameters, which go to model_params.txt in the run folder; the model then runs with
-the sensor, event and pad of the channel's own benches, and so do the transistors.
-"""
+"""Model bench: fits the channel's Verilog-A model at one corner and holds it against the transistors."""
 
 import math
 import os

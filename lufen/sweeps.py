@@ -1,9 +1,4 @@
-"""Pile-up and fine linearity on the channel's model, too long for the transistors.
-
-Run as `python3 -m lufen.sweeps {pileup|linearity-fine} MODEL_PARAMS OUT_FOLDER` with the parameters
-that the model bench wrote at one corner; build/model/lufen_charge.osdi must be built (make model).
-Figures go to OUT_FOLDER/results.txt as `name = value` lines, and to standard output.
-"""
+"""Pile-up and fine linearity on the channel's model: python3 -m lufen.sweeps {pileup|linearity-fine} PARAMS OUT."""
 
 import math
 import sys

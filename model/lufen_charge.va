@@ -1,7 +1,6 @@
-// lufen-charge channel: charge amplifier with its feedback line, CR-RC shaper and pad buffer
-//
-// Every signal inside is a deviation from rest; only the pad carries its baseline. lufen.model
-// fits the parameters from block benches on the transistors at one corner.
+// lufen-charge channel model
+
+// Every signal inside is a deviation from rest, and only the pad carries its baseline.
 
 `include "constants.vams"
 `include "disciplines.vams"
