@@ -205,6 +205,23 @@ def average(t, values, start, stop):
     return float(np.trapezoid(samples, times) / (stop - start))
 
 
+def _step_levels(t, v, before, after, label, top_label):
+    """Mean level of a rising step over the window `after` and before it over `before`."""
+    baseline = float(np.mean(v[_window(t, *before, f"{label} baseline")]))
+    top = float(np.mean(v[_window(t, *after, top_label)]))
+    if top - baseline <= 0:
+        raise MeasureError(f"{label}: the step does not rise")
+    return baseline, top
+
+
+def flat_top(t, v, t_event, start=50e-9, stop=100e-9, settle=0.3e-6):
+    """Mean height of a step over start to stop after the event, against the level before it."""
+    t, v = _series(t, v, "flat top")
+    baseline, top = _step_levels(t, v, (t_event - settle, t_event), (t_event + start, t_event + stop),
+                                 "flat top", "flat top")
+    return top - baseline
+
+
 def step_overshoot(t, v, start, end, settle=0.3e-6, top=(50e-9, 100e-9)):
     """Overshoot of a rising step in percent of the step, and the step, for an event from start to end.
 
@@ -213,13 +230,11 @@ def step_overshoot(t, v, start, end, settle=0.3e-6, top=(50e-9, 100e-9)):
     without ringing reads a small positive share.
     """
     t, v = _series(t, v, "overshoot")
-    before = _window(t, start - settle, start, "overshoot baseline")
-    flat = _window(t, end + top[0], end + top[1], "overshoot flat top")
-    step = float(np.mean(v[flat]) - np.mean(v[before]))
-    if step <= 0:
-        raise MeasureError("overshoot: the step does not rise")
+    baseline, level = _step_levels(t, v, (start - settle, start), (end + top[0], end + top[1]),
+                                   "overshoot", "overshoot flat top")
+    step = level - baseline
     peak = float(np.max(v[(t >= start) & (t <= end + top[1])]))
-    return 100.0 * (peak - np.mean(v[flat])) / step, step
+    return 100.0 * (peak - level) / step, step
 
 
 def drift(t, v, start, stop):

@@ -1,7 +1,6 @@
 """Model bench: fits the channel's Verilog-A model at one corner and holds it against the transistors."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -10,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import csa_op, measure, post
-from .csa_op import subcircuit
+from . import measure, post
+from .csa_op import RunError, environment, subcircuit
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,10 +23,6 @@ SENSOR = 2e-12
 # the lines of an ngspice log that void a run
 ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
-
-
-class RunError(Exception):
-    pass
 
 
 # netlist of the feedback network
@@ -56,7 +51,7 @@ def fbnet_legs(netlist):
     and those nearest in must have their body on vss, the others on out."""
     try:
         lines = subcircuit(netlist, "fbnet")
-    except csa_op.RunError as error:
+    except RunError as error:
         raise MeasureError(str(error)) from None
     legs = []
     for line in lines:
@@ -142,17 +137,6 @@ def simulate(folder, text, osdi=None):
 
 
 # fits
-
-def flat_top(t, v, t_event, start=50e-9, stop=100e-9, settle=0.3e-6):
-    """Mean height of a step over start to stop after the event, against the level before it."""
-    t, v = measure._series(t, v, "flat top")
-    before = measure._window(t, t_event - settle, t_event, "flat top baseline")
-    inside = measure._window(t, t_event + start, t_event + stop, "flat top")
-    height = float(np.mean(v[inside]) - np.mean(v[before]))
-    if height <= 0:
-        raise MeasureError("flat top: the step does not rise")
-    return height
-
 
 def amplifier(frequency, v_in, v_out, band=(300e3, 3e6)):
     """DC gain and gain-bandwidth of the CSA as a one-pole amplifier, from the loop's AC run:
@@ -395,7 +379,7 @@ def block_csa(folder, header, netlist):
     rest = post.one(values, "rest_csa")
 
     step = post.read_table(folder / "csa_step.txt")
-    cf = charge / flat_top(post.column(step, "time"), post.column(step, "v(xfe.csa_out)"), t_event)
+    cf = charge / measure.flat_top(post.column(step, "time"), post.column(step, "v(xfe.csa_out)"), t_event)
 
     ac = post.read_table(folder / "csa_ac.txt")
     frequency = np.real(post.column(ac, "frequency"))
@@ -505,7 +489,7 @@ def model_channel(folder, params, osdi):
     charge, t_event = post.one(values, "charge"), post.one(values, "t_event")
     pulse = post.read_table(folder / "model_pulse.txt")
     gain, peaking = pulse_gain(pulse, t_event, charge)
-    step = flat_top(post.column(pulse, "time"), post.column(pulse, "nchannel#csa"), t_event) / charge
+    step = measure.flat_top(post.column(pulse, "time"), post.column(pulse, "nchannel#csa"), t_event) / charge
     spectra = post.read_raw(folder / "model_noise.raw")
     enc = measure.enc_electrons(post.column(spectra, "frequency"), post.column(spectra, "onoise_spectrum"), gain)
     tail = residue(post.read_table(folder / "model_recovery.txt"), t_event)
@@ -585,13 +569,6 @@ def figures(model, transistor, params, checks):
     result.update({label: params[name] * scale for name, (label, scale) in SHOWN.items()})
     result.update({name: value for name, value in checks.items() if name != "csa_mv_fc"})
     return result
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise RunError(f"{name} is not set")
-    return value
 
 
 def main(argv):

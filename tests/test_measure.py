@@ -312,6 +312,16 @@ def test_gain_outside_the_sweep_fails():
         measure.gain_db_at(f, np.ones_like(f), 1e3)
 
 
+# flat top
+
+def test_flat_top_of_a_step():
+    t = np.linspace(0, 1e-6, 2001)
+    v = 0.3 + np.where(t > 0.5e-6, 0.05 * (1 - np.exp(-(t - 0.5e-6) / 5e-9)), 0.0)
+    assert measure.flat_top(t, v, 0.5e-6) == pytest.approx(0.05, rel=1e-4)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.flat_top(t, 0.6 - v, 0.5e-6)
+
+
 # step overshoot
 
 def ringing_step(t, start, end, height, overshoot, droop=4e-6):

@@ -93,14 +93,6 @@ def test_a_missing_deck_fails():
         model.deck("no_such_bench", "h", "n")
 
 
-def test_flat_top_of_a_step():
-    t = np.linspace(0, 1e-6, 2001)
-    v = 0.3 + np.where(t > 0.5e-6, 0.05 * (1 - np.exp(-(t - 0.5e-6) / 5e-9)), 0.0)
-    assert model.flat_top(t, v, 0.5e-6) == pytest.approx(0.05, rel=1e-4)
-    with pytest.raises(MeasureError, match="does not rise"):
-        model.flat_top(t, 0.6 - v, 0.5e-6)
-
-
 def one_pole(frequency, a0, gbw):
     return a0 / (1 + 1j * frequency * a0 / gbw)
 
