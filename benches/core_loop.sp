@@ -17,6 +17,8 @@ xguard probe_load 0 ddnwpsub w=29.6e-6 l=130e-6
 xshaper vdd 0 probe_load sh_out vrefs ib_shp shaper
 Csensor in 0 2p
 
+.save v(probe_driver) v(probe_load) i(vprobe) i(vmon)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,11 +28,11 @@ echo "iref $&iref" > bench.txt
 
 alter vprobe ac = 1
 alter iprobe ac = 0
-ac dec 40 1k 10g
+ac dec 20 1k 1g
 wrdata core_loop_v.txt v(probe_driver) v(probe_load)
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 40 1k 10g
+ac dec 20 1k 1g
 wrdata core_loop_i.txt i(vprobe)
 .endc
 .end

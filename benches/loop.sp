@@ -17,15 +17,20 @@ Csensor in 0 2p
 Cpad out 0 10p
 
 * The 10 ns event with 1 ns edges is zero in the ac runs. In the transients both probe sources are
-* 0 V and 0 A, so the loop is closed.
-.param charge=10f event_start=0.5u
+* 0 V and 0 A, so the loop is closed. They stop once the flat top, 50 to 100 ns after the event,
+* is in.
+.param charge=10f event_start=0.35u stop=0.5u
 .csparam event_start={event_start}
 .csparam event_end={event_start+11n}
+.csparam stop={stop}
 Ievent in 0 PULSE(0 {charge/10n} {event_start} 1n 1n 9n 1)
+
+.save v(probe_driver) v(probe_load) i(vprobe) i(vmon)
 
 .control
 set wr_singlescale
 set wr_vecnames
+let step = stop / 500
 op
 let iref = i(vmon)
 echo "iref $&iref" > bench.txt
@@ -35,20 +40,20 @@ echo "event_end $&event_end" >> bench.txt
 foreach case sensor bare
   alter vprobe ac = 1
   alter iprobe ac = 0
-  ac dec 40 1k 10g
+  ac dec 20 1k 1g
   wrdata loop_{$case}_v.txt v(probe_driver) v(probe_load)
   alter vprobe ac = 0
   alter iprobe ac = 1
-  ac dec 40 1k 10g
+  ac dec 20 1k 1g
   wrdata loop_{$case}_i.txt i(vprobe)
   alter csensor 1e-18
 end
 
 * CSA step, bare first, as the sensor is still off
-tran 1n 1u 0 1n
+tran 1n $&stop 0 $&step
 wrdata loop_bare_step.txt v(probe_driver)
 alter csensor 2p
-tran 1n 1u 0 1n
+tran 1n $&stop 0 $&step
 wrdata loop_sensor_step.txt v(probe_driver)
 .endc
 .end

@@ -4,10 +4,11 @@ lufen-charge model_csa: charge gain, loop and swing of the CSA in the channel
 
 * sensor, event and pad
 * The event is small enough to stay linear. The step's flat top, 50 to 100 ns after it, is the
-* charge gain; the line has carried almost none of the charge back by then.
-.param charge=10f t_event=0.5u
+* charge gain; the line has carried almost none of the charge back by then, and the run stops.
+.param charge=10f t_event=0.35u stop=0.5u
 .csparam charge={charge}
 .csparam t_event={t_event}
+.csparam stop={stop}
 Csensor in 0 2p
 Ievent in 0 PULSE(0 {charge/10n} {t_event-5.5n} 1n 1n 9n 1) ac 1
 * slow ramp through a sense source, one way in each run
@@ -39,7 +40,8 @@ ac dec 20 10 100meg
 wrdata csa_ac.txt v(in) v(xfe.csa_out)
 
 * small step
-tran 0.2n 1.2u 0 0.5n
+let step = stop / 1000
+tran 0.2n $&stop 0 $&step
 wrdata csa_step.txt v(xfe.csa_out)
 
 * swing and Rf at DC: ramps slow against the line, each from rest in a run of its own

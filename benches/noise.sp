@@ -3,9 +3,11 @@ lufen-charge noise: ENC estimate from .noise at the pad over the gain of a 10 fC
 .include spice/shaper.spice
 
 * sensor, event and pad
-.param charge=10f t_event=2u
+* The pulse run stops 3 us after the event, past the peak.
+.param charge=10f t_event=0.6u stop=3.6u
 .csparam charge={charge}
 .csparam t_event={t_event}
+.csparam stop={stop}
 Csensor in 0 2p
 Ievent in 0 PULSE(0 {charge/10n} {t_event-5.5n} 1n 1n 9n 1) ac 1
 Cpad out 0 10p
@@ -48,7 +50,9 @@ let resistance = mag(v(rcheck))
 echo "resistance $&resistance" >> rhigh_check.txt
 
 * gain of a 10 fC pulse
-tran 0.5n 8u 0 2n
+save v(out)
+let step = stop / 1800
+tran 0.5n $&stop 0 $&step
 wrdata noise_pulse.txt v(out)
 .endc
 .end

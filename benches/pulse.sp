@@ -5,9 +5,11 @@ lufen-charge pulse: 10 fC event, gain and peaking time at the pad
 * sensor, event and pad
 * Collected electrons arrive at in, so the conventional current leaves in. The 10 ns event has
 * 1 ns edges and its charge centroid at t_event.
-.param charge=10f t_event=2u
+* The run stops 3 us after the event, past the peak and the CSA step's fit window (2 us).
+.param charge=10f t_event=0.6u stop=3.6u
 .csparam charge={charge}
 .csparam t_event={t_event}
+.csparam stop={stop}
 Csensor in 0 2p
 Ievent in 0 PULSE(0 {charge/10n} {t_event-5.5n} 1n 1n 9n 1)
 Cpad out 0 10p
@@ -29,7 +31,8 @@ echo "vdd $&supply" >> bench.txt
 echo "charge $&charge" >> bench.txt
 echo "t_event $&t_event" >> bench.txt
 
-tran 0.5n 8u 0 2n
+let step = stop / 1800
+tran 0.5n $&stop 0 $&step
 wrdata pulse.txt v(out) v(xfe.sh_out) v(xfe.csa_out)
 .endc
 .end

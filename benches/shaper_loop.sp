@@ -17,6 +17,8 @@ xbuf vdd 0 probe_load out ib_buf buffer
 Csensor in 0 2p
 Cpad out 0 10p
 
+.save v(probe_driver) v(probe_load) i(vprobe) i(vmon)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,11 +28,11 @@ echo "iref $&iref" > bench.txt
 
 alter vprobe ac = 1
 alter iprobe ac = 0
-ac dec 40 1k 10g
+ac dec 20 1k 1g
 wrdata shaper_loop_v.txt v(probe_driver) v(probe_load)
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 40 1k 10g
+ac dec 20 1k 1g
 wrdata shaper_loop_i.txt i(vprobe)
 .endc
 .end

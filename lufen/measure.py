@@ -41,11 +41,12 @@ def _window(t, start, stop, name):
     return inside
 
 
-def pulse(t, v, t_event, polarity, settle=0.5e-6, span=5e-6):
+def pulse(t, v, t_event, polarity, settle=0.5e-6, span=2.5e-6):
     """Baseline, extreme and amplitude of an event's pulse, and its peaking time from t_event.
 
     polarity is +1 for a pulse that rises from the baseline and -1 for one that falls. The baseline
-    is the mean over `settle` before the event; the pulse is searched for over `span` after it.
+    is the mean over `settle` before the event; the pulse is searched for over `span` after it, about
+    twice the longest peaking time that the specification allows.
     """
     if polarity not in (1, -1):
         raise MeasureError("polarity must be +1 or -1")

@@ -40,6 +40,20 @@ def test_pulse_still_moving_at_window_end_fails():
         measure.pulse(t, v, 2e-6, -1)
 
 
+def test_pulse_peaking_past_its_window_fails():
+    # a pulse that peaks 3 us after the event is still rising where the 2.5 us search ends
+    t = np.linspace(0, 10e-6, 20001)
+    v = cr_rc(t, 2e-6, 3e-6, 0.054, 0.7, -1)
+    with pytest.raises(MeasureError, match="end of the window"):
+        measure.pulse(t, v, 2e-6, -1)
+
+
+def test_pulse_needs_the_whole_search_window():
+    t = np.linspace(0, 4.4e-6, 8801)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.pulse(t, cr_rc(t, 2e-6, 0.9e-6, 0.054, 0.7, -1), 2e-6, -1)
+
+
 def test_pulse_needs_the_baseline_window():
     t = np.linspace(1.9e-6, 10e-6, 2001)
     with pytest.raises(MeasureError, match="does not cover"):
