@@ -45,6 +45,16 @@ Supply steps reached the input through the input cascode
    The CSA's share of the pad ripple fell about tenfold. The shaper op-amp and the buffer still give
    most of the step's 1,586 e- (``doc/attempts/supply_step.rst``).
 
+Channel drew 674 uA against 440 uA
+   The power bench feeds each block from its own source. At tt it reads 495 uA in the CSA, 94 uA in
+   the shaper op-amp, 50 uA in the buffer and 35 uA in the bias with imon (``signoff sim
+   signoff/lufen_charge.toml power --corner tt``, extracted core). The CSA's fold is a 1:1
+   PMOS mirror, so the input device's 200 uA is drawn a second time in the output branch, and the
+   second stage and the local bias lines add about 100 uA more. Fix: a folded cascode whose PMOS
+   source carries the input current plus a fold current of about 20 uA, with one shared bias string
+   and smaller op-amp and buffer currents (about 425 uA in all). Until it is built the row
+   supply_current stays pending.
+
 Bias
 ----
 

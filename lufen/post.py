@@ -428,6 +428,9 @@ def supply_figures(folder):
 # largest pad drift over the quiet window for a baseline that settling can be read against
 BASELINE_DRIFT = 0.2e-3
 
+# supply source of each block in the power bench; the bias block's includes imon
+SUPPLIES = {"bias": "i(vbias)", "csa": "i(vcsa)", "shaper_amp": "i(vamp)", "buffer": "i(vbuf)"}
+
 
 def power_figures(folder):
     values = read_values(folder / "bench.txt")
@@ -435,6 +438,11 @@ def power_figures(folder):
     time, window = column(table, "time"), (one(values, "quiet_start"), one(values, "quiet_stop"))
     check_bias({"iref": [measure.average(time, column(table, "i(vmon)"), *window)]})
     current = measure.average(time, -column(table, "i(vdd)"), *window)
+    blocks = {block: measure.average(time, column(table, source), *window) for block, source in SUPPLIES.items()}
+    if not all(block_current > 0 for block_current in blocks.values()):
+        raise MeasureError(f"power: a block draws no current from the supply ({blocks})")
+    if not abs(sum(blocks.values()) - current) <= 0.01 * current:
+        raise MeasureError("power: the blocks' currents do not add up to the supply current")
 
     # settling is counted from 0, where the deck starts the supply ramp
     pad = column(table, "v(out)")
@@ -445,8 +453,10 @@ def power_figures(folder):
     settle = measure.settling_time(time, pad, final, 1e-3)
     if settle >= window[0]:
         raise MeasureError("power: the pad settles within 1 mV only inside the quiet window")
-    return {"supply_mw": one(values, "vdd") * current * 1e3, "supply_ua": current * 1e6,
-            "settle_ms": settle * 1e3, "baseline_drift_mv": drift * 1e3}
+    figures = {"supply_mw": one(values, "vdd") * current * 1e3, "supply_ua": current * 1e6}
+    figures.update({f"{block}_ua": block_current * 1e6 for block, block_current in blocks.items()})
+    figures.update({"settle_ms": settle * 1e3, "baseline_drift_mv": drift * 1e3})
+    return figures
 
 
 BENCHES = {

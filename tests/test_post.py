@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -316,13 +317,21 @@ def test_startup_with_a_dead_reference_gives_no_kick_figure(tmp_path):
     assert figures == {"iref_ua": 0.0}
 
 
-def power_run(folder, tau=270e-6):
-    """A pad that rises from 0 towards 0.54 V with time constant tau after the supply ramp."""
+BLOCK_CURRENTS = {"i(vbias)": 40e-6, "i(vcsa)": 290e-6, "i(vamp)": 80e-6, "i(vbuf)": 40e-6}
+
+
+def power_run(folder, tau=270e-6, blocks=None):
+    """A pad that rises from 0 towards 0.54 V with time constant tau after the supply ramp, and
+    blocks that draw 1 mA together during the ramp and 450 uA at rest."""
+    blocks = BLOCK_CURRENTS if blocks is None else blocks
     t = np.linspace(0, 3e-3, 10001)
-    supply = -np.where(t < 100e-6, 1e-3, 450e-6)
+    ramp = t < 100e-6
+    columns = {"time": t, "i(vdd)": -np.where(ramp, 1e-3, sum(blocks.values())),
+               "i(vmon)": np.full_like(t, 8e-6), "v(out)": 0.54 * (1 - np.exp(-t / tau))}
+    for source, current in blocks.items():
+        columns[source] = np.where(ramp, 0.25e-3, current)
     write_values(folder / "bench.txt", [("vdd", 1.2), ("quiet_start", 2.9e-3), ("quiet_stop", 3e-3)])
-    write_table(folder / "power.txt", {"time": t, "i(vdd)": supply, "i(vmon)": np.full_like(t, 8e-6),
-                                       "v(out)": 0.54 * (1 - np.exp(-t / tau))})
+    write_table(folder / "power.txt", columns)
 
 
 def test_power_figures(tmp_path):
@@ -330,12 +339,38 @@ def test_power_figures(tmp_path):
     figures = post.power_figures(tmp_path)
     assert figures["supply_mw"] == pytest.approx(0.54, rel=1e-9)
     assert figures["supply_ua"] == pytest.approx(450.0, rel=1e-9)
+    assert figures["bias_ua"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["csa_ua"] == pytest.approx(290.0, rel=1e-9)
+    assert figures["shaper_amp_ua"] == pytest.approx(80.0, rel=1e-9)
+    assert figures["buffer_ua"] == pytest.approx(40.0, rel=1e-9)
     # 540 mV away at the ramp, within 1 mV of the quiet window's mean (10 uV short of the end) after
     # 270 us times ln(540 / 1.01)
     residue = 540 * 0.27 / 0.1 * (math.exp(-2.9 / 0.27) - math.exp(-3 / 0.27))
     assert figures["settle_ms"] == pytest.approx(0.270 * math.log(540 / (1 + residue)), rel=1e-4)
     assert figures["baseline_drift_mv"] == pytest.approx(
         540 * (math.exp(-2.9e-3 / 270e-6) - math.exp(-3e-3 / 270e-6)), rel=0.01)
+
+
+def test_power_reads_each_block_from_its_own_source(tmp_path):
+    power_run(tmp_path, blocks={"i(vbias)": 40e-6, "i(vcsa)": 80e-6, "i(vamp)": 290e-6, "i(vbuf)": 40e-6})
+    figures = post.power_figures(tmp_path)
+    assert figures["csa_ua"] == pytest.approx(80.0, rel=1e-9)
+    assert figures["shaper_amp_ua"] == pytest.approx(290.0, rel=1e-9)
+
+
+def test_power_figures_refuse_blocks_that_miss_the_supply(tmp_path):
+    power_run(tmp_path)
+    table = post.read_table(tmp_path / "power.txt")
+    table["i(vdd)"] = table["i(vdd)"] - 20e-6
+    write_table(tmp_path / "power.txt", table)
+    with pytest.raises(MeasureError, match="do not add up"):
+        post.power_figures(tmp_path)
+
+
+def test_power_figures_refuse_a_block_that_draws_nothing(tmp_path):
+    power_run(tmp_path, blocks={"i(vbias)": 40e-6, "i(vcsa)": 290e-6, "i(vamp)": 0.0, "i(vbuf)": 40e-6})
+    with pytest.raises(MeasureError, match="draws no current"):
+        post.power_figures(tmp_path)
 
 
 def test_power_figures_refuse_a_pad_still_drifting_at_the_end(tmp_path):
@@ -345,12 +380,13 @@ def test_power_figures_refuse_a_pad_still_drifting_at_the_end(tmp_path):
         post.power_figures(tmp_path)
 
 
-def test_power_figures_need_the_pad(tmp_path):
+@pytest.mark.parametrize("name", ["v(out)", "i(vamp)"])
+def test_power_figures_need_the_pad_and_every_block(tmp_path, name):
     power_run(tmp_path)
     table = post.read_table(tmp_path / "power.txt")
-    del table["v(out)"]
+    del table[name]
     write_table(tmp_path / "power.txt", table)
-    with pytest.raises(MeasureError, match="no column 'v\\(out\\)'"):
+    with pytest.raises(MeasureError, match=f"no column '{re.escape(name)}'"):
         post.power_figures(tmp_path)
 
 
