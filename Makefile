@@ -2,12 +2,16 @@ CELLS := bias csa fbnet shaper_net shaper_amp buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/lufen_charge.toml
-PYTHON ?= python3
+# the project's Python, with the packages of requirements.txt; the benches' post scripts run
+# `python3 -m lufen...`, so signoff is started with it first on PATH
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python3
+SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 # drawn by layout/<cell>.tcl in Magic, with the resistor layers added by layout/reslayers.py
 DRAWN := csa fbnet
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist layout rules model pileup linearity-fine sim test plots clean
+.PHONY: netlist layout venv rules model pileup linearity-fine sim test plots clean
 
 netlist: $(NETLISTS)
 
@@ -36,6 +40,13 @@ build/layout/%.gds: layout/%.tcl layout/reslayers.py
 rules: layout
 	$(PYTHON_EXE) layout/kit_rules.py --check $(DRAWN:%=build/layout/%.gds)
 
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # the channel's Verilog-A model; the model bench compiles its own copy from the same source
 model: build/model/lufen_charge.osdi
 
@@ -52,16 +63,16 @@ FIT ?=
 PLOT_PYTHON ?= $(PYTHON)
 FIT_FOLDER = $(if $(FIT),$(FIT),build/model/fit)
 
-pileup linearity-fine: model $(if $(FIT),,netlist layout)
-	$(if $(FIT),,signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/fit)
+pileup linearity-fine: model venv $(if $(FIT),,netlist layout)
+	$(if $(FIT),,$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model/fit)
 	$(PYTHON) -m lufen.sweeps $@ $(FIT_FOLDER)/spec/model/tt/model_params.txt build/model/$@
 	$(if $(filter pileup,$@),$(PLOT_PYTHON) doc/pileup.py build/model/pileup)
 
-sim: netlist
-	signoff sim $(CONFIG) pulse --corner tt --samples 0
+sim: netlist layout venv
+	$(SIGNOFF) sim $(CONFIG) pulse --corner tt --samples 0 --out build/sim/pulse-tt
 
-test: netlist
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VENV)/bin/python3 -m pytest -q tests
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lufen_charge/spec

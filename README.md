@@ -107,8 +107,8 @@ Magic leaves out (`layout/reslayers.py`). `layout/picture.py` draws `doc/layout.
 
 ## Using it
 
-    make sim              # the channel at tt for a 10 fC event, with its figures
-    make test             # the tests of the measurement code, the model's fits and the noise module
+    make sim              # builds the cells and build/venv, then the channel at tt for a 10 fC event
+    make test             # the tests of the measurement code, the model's fits and the noise module, in build/venv
     make model            # the Verilog-A model, compiled by OpenVAF into build/model/
     make pileup           # pile-up on the model, fitted at tt (doc/model.rst has the record)
     make linearity-fine   # INL in 0.5 fC steps and into clipping on the model
