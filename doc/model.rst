@@ -312,8 +312,9 @@ estimate in both columns.
      - 5.501
 
 The row ``model_gain`` holds the gain error under 3% at tt, and the project's row ``model_recovery``
-holds the model's residue under 1% at every corner. A run of the bench takes about 2 CPU minutes
-(1 min 37 s to 1 min 52 s over the corners), most of it the transistors' noise and recovery decks.
+holds the model's residue under 1% at every corner. A run of the bench takes about one CPU minute
+(59 s at tt and 74 s at slow_cold, ``signoff sim signoff/lufen_charge.toml model --corner X
+--samples 0``), most of it the CSA's block bench and the transistors' noise and recovery decks.
 
 Planted fault
 -------------
