@@ -29,7 +29,7 @@ Cpad out 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-let step = stop / 10000
+let step = stop / 4000
 let quiet_start = stop - quiet
 echo "vdd $&supply" > bench.txt
 echo "quiet_start $&quiet_start" >> bench.txt
