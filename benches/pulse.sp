@@ -18,7 +18,7 @@ Vdd vdd 0 {vdd}
 Vmon vdd imon 0
 xfe vdd 0 in out imon frontend
 
-.save v(out) v(xfe.sh_out) v(xfe.csa_out) i(vmon) v(vdd)
+.save v(out) v(xfe.sh_out) v(xfe.csa_out) i(vmon) v(vdd) i(vdd)
 
 .control
 set wr_singlescale
@@ -33,6 +33,6 @@ echo "t_event $&t_event" >> bench.txt
 
 let step = stop / 1800
 tran 0.5n $&stop 0 $&step
-wrdata pulse.txt v(out) v(xfe.sh_out) v(xfe.csa_out)
+wrdata pulse.txt v(out) v(xfe.sh_out) v(xfe.csa_out) i(vdd)
 .endc
 .end

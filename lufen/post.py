@@ -193,8 +193,14 @@ def pulse_figures(folder):
     pad = measure.pulse(time, column(table, "v(out)"), t_event, -1)
     shaper = measure.pulse(time, column(table, "v(xfe.sh_out)"), t_event, -1)
     csa_step, _ = measure.decay_step(time, column(table, "v(xfe.csa_out)"), t_event)
+
+    # the channel's current at rest, imon included, read before the event
+    current = measure.average(time, -column(table, "i(vdd)"), 0.1 * t_event, 0.9 * t_event)
+    if not current > 0:
+        raise MeasureError(f"pulse: the channel draws {current:.3g} A from the supply at rest")
     return {
         "gain_mv_fc": pad.amplitude * 1e3 / (charge * 1e15),
+        "supply_ua": current * 1e6,
         "peaking_us": pad.peaking * 1e6,
         "follower_gain": pad.amplitude / shaper.amplitude,
         "csa_step_mv_fc": csa_step * 1e3 / (charge * 1e15),

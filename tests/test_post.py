@@ -153,6 +153,7 @@ def pulse_run(folder, iref=8e-6):
         "v(out)": cr_rc(TIME, 2e-6, 0.95e-6, 0.054, 0.55, -1),
         "v(xfe.sh_out)": cr_rc(TIME, 2e-6, 0.95e-6, 0.060, 1.0, -1),
         "v(xfe.csa_out)": 0.24 + 0.05 * (TIME > 2e-6) * np.exp(-np.clip(TIME - 2e-6, 0, None) / 4e-6),
+        "i(vdd)": np.where(TIME < 1.9e-6, -420e-6, -600e-6),
     })
 
 
@@ -167,6 +168,25 @@ def test_pulse_figures(tmp_path):
     assert figures["sh_top_peak_v"] == pytest.approx(0.26, abs=1e-5)
     assert figures["out_rest_v"] == pytest.approx(0.55, abs=1e-6)
     assert figures["out_peak_v"] == pytest.approx(0.496, abs=1e-5)
+    assert figures["supply_ua"] == pytest.approx(420, rel=1e-3)
+
+
+def test_pulse_figures_refuse_a_supply_that_sources_no_current(tmp_path):
+    pulse_run(tmp_path)
+    table = post.read_table(tmp_path / "pulse.txt")
+    table["i(vdd)"] = -table["i(vdd)"]
+    write_table(tmp_path / "pulse.txt", table)
+    with pytest.raises(MeasureError, match="draws"):
+        post.pulse_figures(tmp_path)
+
+
+def test_pulse_figures_need_the_supply_current(tmp_path):
+    pulse_run(tmp_path)
+    table = post.read_table(tmp_path / "pulse.txt")
+    del table["i(vdd)"]
+    write_table(tmp_path / "pulse.txt", table)
+    with pytest.raises(MeasureError):
+        post.pulse_figures(tmp_path)
 
 
 def test_pulse_figures_refuse_a_dead_bias(tmp_path):
