@@ -20,14 +20,16 @@ MARK = "* PROBES:"
 # name: kind, drain, gate, source; drain and source of an extracted finger may come either way
 DEVICES = {
     "m1": ("nmos", "nd", "in", "vss"),
-    "mc1": ("nmos", "pd", "vcas", "nd"),
-    "mn3": ("nmos", "hz", "vcas", "ns"),
-    "mn4": ("nmos", "ns", "vbn", "vss"),
+    "mc1": ("nmos", "fd", "vcas", "nd"),
+    "mp1": ("pmos", "fd", "pb", "sp1"),
+    "mp3": ("pmos", "fm", "vpc", "fd"),
+    "mn1": ("nmos", "fm", "fm", "sn1"),
+    "mn2": ("nmos", "mo", "fm", "sn2"),
+    "mn4": ("nmos", "hz", "vcas", "mo"),
+    "mp2": ("pmos", "pc", "pb", "sp2"),
+    "mp4": ("pmos", "hz", "vpc", "pc"),
     "m5": ("nmos", "out", "hz", "vss"),
-    "mp1": ("pmos", "pd", "pd", "sp1"),
-    "mp2": ("pmos", "pc", "pd", "sp2"),
-    "mp3": ("pmos", "hz", "vpc", "pc"),
-    "mp5": ("pmos", "out", "ib", "vdd"),
+    "mp5": ("pmos", "out", "ib", "sp5"),
 }
 
 

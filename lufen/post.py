@@ -249,7 +249,7 @@ def recovery_figures(folder):
 
 
 # signal-path devices of the CSA that must stay in saturation
-SATURATED = ("m1", "mc1", "mn3", "mn4", "m5", "mp1", "mp2", "mp3", "mp5")
+SATURATED = ("m1", "mc1", "mp1", "mp3", "mn1", "mn2", "mn4", "mp2", "mp4", "m5", "mp5")
 
 BLOCKS = {"xcsa": "csa", "xfb": "fbnet", "xshaper.xnet": "shaper_net", "xshaper.xamp": "shaper_amp",
           "xbuf": "buffer", "xbias": "bias"}

@@ -6,16 +6,19 @@ SCHEMATIC = """.subckt bias vdd vss
 XM1 a b vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 .ends
 .subckt csa vdd vss in out ib
-XMP1 pd pd sp1 vdd sg13_lv_pmos w=160u l=1u ng=16 m=1
-XMP2 pc pd sp2 vdd sg13_lv_pmos w=160u l=1u ng=16 m=1
-XMP3 hz vpc pc vdd sg13_lv_pmos w=400u l=0.5u ng=40 m=1
-XMP5 out ib vdd vdd sg13_lv_pmos w=52u l=4u ng=13 m=1
+XMP1 fd pb sp1 vdd sg13_lv_pmos w=210u l=2u ng=21 m=1
+XMP3 fm vpc fd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=1
+XMP2 pc pb sp2 vdd sg13_lv_pmos w=20u l=2u ng=2 m=1
+XMP4 hz vpc pc vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=1
+XMP5 out ib sp5 vdd sg13_lv_pmos w=50u l=2u ng=5 m=1
 XM1 nd in vss vss sg13_lv_nmos w=250u l=1u ng=50 m=1
-XMC1 pd vcas nd vss sg13_lv_nmos w=100u l=0.3u ng=10 m=1
-XMN3 hz vcas ns vss sg13_lv_nmos w=150u l=0.5u ng=15 m=1
-XMN4 ns vbn vss vss sg13_lv_nmos w=160u l=4u ng=20 m=1
-XM5 out hz vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-XMN6 nref nref vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+XMC1 fd vcas nd vss sg13_lv_nmos w=100u l=0.3u ng=10 m=1
+XMN1 fm fm sn1 vss sg13_lv_nmos w=5u l=1u ng=1 m=1
+XMN2 mo fm sn2 vss sg13_lv_nmos w=5u l=1u ng=1 m=1
+XMN4 hz vcas mo vss sg13_lv_nmos w=100u l=0.3u ng=10 m=1
+XM5 out hz vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMP0 ib ib sp0 vdd sg13_lv_pmos w=10u l=2u ng=1 m=1
+XMN7 vcr vcr ncr vss sg13_lv_nmos w=5u l=0.3u ng=1 m=1
 .ends
 """
 
@@ -24,7 +27,7 @@ def test_each_schematic_device_is_found_once():
     found = csa_op.fingers(csa_op.subcircuit(SCHEMATIC, "csa"))
     assert found["m1"] == ["xm1"]
     assert found["mp2"] == ["xmp2"]
-    assert sum(len(instances) for instances in found.values()) == 9
+    assert sum(len(instances) for instances in found.values()) == 11
 
 
 def test_extracted_fingers_are_found_with_drain_and_source_either_way():
@@ -52,6 +55,6 @@ def test_the_deck_gets_a_probe_line_for_every_finger():
     text = csa_op.deck("header.spice", "cells.spice", found)
     assert text.startswith("lufen-charge csa_op")
     assert ".include header.spice\n.include cells.spice" in text
-    assert text.count(">> csa_sat.txt") == 9
+    assert text.count(">> csa_sat.txt") == 11
     assert text.count(">> csa_small.txt") == 2
     assert "@n.xfe.xcsa.xmp3.nsg13_lv_pmos[vdss]" in text

@@ -487,7 +487,7 @@ def test_csa_op_takes_the_smallest_margin_in_either_order(tmp_path, first, secon
 
 
 def test_csa_op_reads_a_device_in_triode_as_negative(tmp_path):
-    write_csa_op(tmp_path, [("mn4", 0.05, 0.12)] + SATURATION[:3] + SATURATION[4:])
+    write_csa_op(tmp_path, [("mn4", 0.05, 0.12)] + [row for row in SATURATION if row[0] != "mn4"])
     assert post.csa_op_figures(tmp_path)["margin_min_mv"] == pytest.approx(-70.0, rel=1e-9)
 
 
