@@ -1,4 +1,4 @@
-lufen-charge startup: reference current and start-up release after 10 us and 1 ms supply ramps
+lufen-charge startup: reference current, start-up release and the charge loop's rest after 10 us and 1 ms supply ramps
 .include spice/frontend.spice
 .include spice/shaper.spice
 
@@ -14,7 +14,7 @@ xfe vdd 0 in out imon frontend
 Csensor in 0 2p
 Cpad out 0 10p
 
-.save i(vmon) v(xfe.xbias.kick_p) v(xfe.xbias.kick_n)
+.save i(vmon) v(xfe.xbias.kick_p) v(xfe.xbias.kick_n) v(in)
 
 .control
 set wr_singlescale
@@ -28,12 +28,12 @@ echo "settle_window $&settle" >> bench.txt
 * The step cap is a fixed share of each run, so the 1 ms ramp costs no more steps than the fast one.
 let step = stop_fast / 10000
 tran $&step $&stop_fast 0 $&step uic
-wrdata startup_fast.txt i(vmon) v(xfe.xbias.kick_p) v(xfe.xbias.kick_n)
+wrdata startup_fast.txt i(vmon) v(xfe.xbias.kick_p) v(xfe.xbias.kick_n) v(in)
 destroy
 
 alter @vdd[pwl] = [ 0 0 $&ramp_slow $&supply ]
 let step = stop_slow / 10000
 tran $&step $&stop_slow 0 $&step uic
-wrdata startup_slow.txt i(vmon) v(xfe.xbias.kick_p) v(xfe.xbias.kick_n)
+wrdata startup_slow.txt i(vmon) v(xfe.xbias.kick_p) v(xfe.xbias.kick_n) v(in)
 .endc
 .end

@@ -369,7 +369,11 @@ def _settled(table, start, stop, sense_ohm):
     reference = measure.average(time, column(table, "i(vmon)"), start, stop)
     kick_volts = column(table, "v(xfe.xbias.kick_p)") - column(table, "v(xfe.xbias.kick_n)")
     kick = measure.average(time, kick_volts, start, stop) / sense_ohm
-    return reference, abs(kick)
+    return reference, abs(kick), measure.average(time, column(table, "v(in)"), start, stop)
+
+
+# middle of the input device's Vgs over the corners, where the charge loop holds `in` at rest
+IN_MIDDLE = 0.35
 
 
 def startup_figures(folder):
@@ -380,15 +384,18 @@ def startup_figures(folder):
         stop = one(values, f"{ramp}_stop")
         results.append(_settled(read_table(folder / f"startup_{ramp}.txt"),
                                 stop - one(values, "settle_window"), stop, sense_ohm))
-    references = [reference for reference, _ in results]
+    references = [reference for reference, _, _ in results]
     if min(references) <= 0:
         # no share of a dead reference: the release row goes without its figure and fails
         return {"iref_ua": min(references) * 1e6}
+    # A latched charge loop holds `in` near a rail, so the ramp that left it farthest from the
+    # middle is the one reported.
     return {
         "iref_ua": min(references) * 1e6,
-        "kick_pct": max(100.0 * kick / reference for reference, kick in results),
+        "kick_pct": max(100.0 * kick / reference for reference, kick, _ in results),
         "iref_fast_ua": references[0] * 1e6,
         "iref_slow_ua": references[1] * 1e6,
+        "csa_in_v": max((level for _, _, level in results), key=lambda level: abs(level - IN_MIDDLE)),
     }
 
 

@@ -287,15 +287,17 @@ def test_noise_figures_refuse_sources_that_miss_the_total(tmp_path):
         post.noise_figures(tmp_path)
 
 
-def startup_run(folder, references, kicks):
+def startup_run(folder, references, kicks, levels=(0.30, 0.32)):
     lines = [("kick_sense_ohm", 50e3), ("fast_stop", 300e-6), ("slow_stop", 1.3e-3), ("settle_window", 50e-6)]
     write_values(folder / "bench.txt", lines)
-    for ramp, stop, reference, kick in zip(("fast", "slow"), (300e-6, 1.3e-3), references, kicks):
+    for ramp, stop, reference, kick, level in zip(("fast", "slow"), (300e-6, 1.3e-3), references, kicks, levels):
         t = np.linspace(0, stop, 2001)
         write_table(folder / f"startup_{ramp}.txt", {
             "time": t, "i(vmon)": np.full_like(t, reference),
             "v(xfe.xbias.kick_p)": np.full_like(t, 0.5 + kick * 50e3),
             "v(xfe.xbias.kick_n)": np.full_like(t, 0.5),
+            # `in` settles from 0 V within the first tenth of the run
+            "v(in)": level * (1 - np.exp(-t / (stop / 50))),
         })
 
 
@@ -308,6 +310,27 @@ def test_startup_takes_the_smaller_current_and_the_larger_kick(tmp_path, referen
     figures = post.startup_figures(tmp_path)
     assert figures["iref_ua"] == pytest.approx(iref, rel=1e-9)
     assert figures["kick_pct"] == pytest.approx(kick, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels, level", [
+    ((0.30, 0.02), 0.02),
+    ((0.02, 0.30), 0.02),
+    ((0.28, 1.15), 1.15),
+    ((1.15, 0.28), 1.15),
+    ((0.40, 0.31), 0.40),
+])
+def test_startup_reports_the_input_level_farthest_from_rest(tmp_path, levels, level):
+    startup_run(tmp_path, (8e-6, 8e-6), (40e-9, 40e-9), levels)
+    assert post.startup_figures(tmp_path)["csa_in_v"] == pytest.approx(level, rel=1e-6)
+
+
+def test_startup_needs_the_input_level(tmp_path):
+    startup_run(tmp_path, (8e-6, 8e-6), (40e-9, 40e-9))
+    table = post.read_table(tmp_path / "startup_slow.txt")
+    del table["v(in)"]
+    write_table(tmp_path / "startup_slow.txt", table)
+    with pytest.raises(MeasureError, match="v\\(in\\)"):
+        post.startup_figures(tmp_path)
 
 
 def test_startup_with_a_dead_reference_gives_no_kick_figure(tmp_path):
