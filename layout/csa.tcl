@@ -1,4 +1,4 @@
-# csa: charge amplifier with its bias, drawn in the folder Magic runs in (build/layout)
+# csa: folded-cascode charge amplifier with its bias, drawn in the folder Magic runs in (build/layout)
 
 crashbackups stop
 units microns
@@ -129,6 +129,15 @@ proc at {x0 p from to {step 2}} {
     return $list
 }
 
+# Metal1 from a contact's strip to its gate bar, for a diode
+proc diode {x yb w gate} {
+    if {$gate eq "top"} {
+        rect m1 [expr {$x - 0.15}] [expr {$yb + $w - 0.2}] [expr {$x + 0.15}] [expr {$yb + $w + 0.3}]
+    } else {
+        rect m1 [expr {$x - 0.15}] [expr {$yb - 0.3}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
+    }
+}
+
 # ---------------------------------------------------------------------------
 # M1, the input device: two rows of 5 um fingers whose gate bars face each other across one in plate,
 # sources at both ends of each row, so the dummies share the diffusion and sit on vss
@@ -168,71 +177,6 @@ foreach x [concat 6.38 42.26 [at 7.76 $p 0 24]] {
 }
 
 # ---------------------------------------------------------------------------
-# MN4 with its reference MN6 and the copy MN8 in one row of 8 um fingers, sources on vss. MN6 and MN8
-# sit in the middle, each at the inner end of its half, as their drains can share no contact with MN4,
-# and two dummies on a diffusion of their own stand between them.
-
-set p 4.38
-set left 47.0
-set right 109.72
-dummy F_DL nmos 8 4 $left 3.2 top
-dev MN4L nmos 8 4 10 [expr {$left + $p}] 3.2 bottom ;# 160/4 um in two halves of ten
-dev MN6 nmos 8 4 1 [expr {$left + 11 * $p}] 3.2 top ;# 8/4 um, one of MN4's fingers
-dummy F_DM0 nmos 8 4 100.26 3.2 bottom
-dummy F_DM1 nmos 8 4 104.64 3.2 bottom
-rect m1 100.11 1.2 109.17 3.06
-dev MN8 nmos 8 4 1 $right 3.2 top ;# 8/4 um, a copy of MN6
-dev MN4R nmos 8 4 10 [expr {$right + $p}] 3.2 bottom
-dummy F_DR nmos 8 4 [expr {$right + 11 * $p}] 3.2 top
-set nref_x [expr {$left + 12 * $p}]
-set n8_x $right
-
-# MN6 diode
-rect m1 [expr {$nref_x - 0.15}] 10.95 [expr {$nref_x + 0.15}] 11.5
-
-# MN4 gates: bars widened down to a Metal2 vbn line under the row
-rect m1 [expr {$left + $p}] 2.3 [expr {$left + 11 * $p}] 3.06
-rect m1 [expr {$right + $p}] 2.3 [expr {$right + 11 * $p}] 3.06
-rect m2 [expr {$left + $p}] 2.3 [expr {$right + 11 * $p}] 2.7
-for {set k 1} {$k <= 10} {incr k} {
-    via 1 [expr {$left + ($k + 0.5) * $p}] 2.5
-    via 1 [expr {$right + ($k + 0.5) * $p}] 2.5
-}
-stack 104.44 2.5 2 4
-
-# MN8 gate to the same line
-rect m1 104.24 11.34 [expr {$n8_x + $p}] 12.0
-stack 104.44 11.7 1 4
-
-strap 46.8 3.3 162.5 6.9 [concat $left [at $left $p 1 11] [at $right $p 1 11] [expr {$right + 12 * $p}]]
-strap 46.8 7.5 162.5 11.1 [concat [at $left $p 2 10] [at $right $p 2 10]]
-
-# nref and n8 leave upwards on their contacts' Metal2
-rect m2 [expr {$nref_x - 0.2}] 11.0 [expr {$nref_x + 0.2}] 12.9
-stack $nref_x 12.6 2 4
-rect m2 [expr {$n8_x - 0.1}] 11.0 [expr {$n8_x + 0.1}] 15.2
-
-ptie 0.8 0.9 209.2 1.3
-ptie 46.9 13.5 162.4 13.9
-
-# ---------------------------------------------------------------------------
-# MN3, the sink cascode: 15 fingers, ns on the left end and hz on the right, so its dummies stand apart on vss
-
-set p 0.88
-dev MN3 nmos 10 0.5 15 52.0 15.0 top ;# 150/0.5 um
-dummy MN3_DL nmos 10 0.5 50.42 15.0 bottom
-dummy MN3_DR nmos 10 0.5 65.9 15.0 bottom
-foreach x0 {50.42 65.9} {
-    rect m1 [expr {$x0 - 0.15}] 13.8 [expr {$x0 + $p + 0.15}] 14.86
-}
-strap 50.3 15.1 67.0 19.8 [at 52.0 $p 0 14]
-strap 50.3 20.3 67.0 24.9 [at 52.0 $p 1 15]
-
-# MN9, the copy cascode, right above MN8 so that n8 is one Metal2 strip
-set p 1.38
-dev MN9 nmos 8 1 1 $n8_x 15.0 top ;# 8/1 um
-
-# ---------------------------------------------------------------------------
 # MC1, the input cascode, and its replica MN7 beside it; both stand apart from their vss dummies
 
 set p 0.68
@@ -245,356 +189,435 @@ dummy MN7_DR nmos 5 0.3 30.38 21.6 bottom
 foreach x0 {16.62 25.5 27.62 30.38} {
     rect m1 [expr {$x0 - 0.15}] 18.9 [expr {$x0 + $p + 0.15}] 21.46
 }
+# nd on the sources, fd on the drains, the fd strap running east to its trunk
 strap 8.9 21.7 26.5 26.4 [at 18.0 $p 0 10]
-strap 16.5 26.9 26.5 31.5 [at 18.0 $p 1 9]
+strap 16.5 26.9 41.0 31.5 [at 18.0 $p 1 9]
 
-# MN7 diode
+# MN7 diode, vcr on its drain and ncr on its source
 rect m1 28.85 26.3 29.15 26.9
 strap 27.7 24.3 30.0 26.5 29.0
 strap 28.8 21.7 31.2 23.8 29.68
 
 # ---------------------------------------------------------------------------
-# MP1 and MP2 in common centroid: two rows of [dummy A dummy B dummy], B A in the upper row, every group
-# of 8 fingers ending on its source. The gate bars face each other across one pd plate.
+# The NMOS mirror MN1 MN2 as A BB A in 2.5 um fingers, with dummies apart on vss. The gate bars run
+# below the row and join on the fm line; MN1's drains come down to it.
 
 set p 1.38
-dev MP1_0 pmos 10 1 8 10.08 40.0 top ;# each of MP1 and MP2 is 2 x 8 fingers of 10/1 um
-dev MP2_0 pmos 10 1 8 23.9 40.0 top
-dev MP2_1 pmos 10 1 8 10.08 51.4 bottom
-dev MP1_1 pmos 10 1 8 23.9 51.4 bottom
-foreach x0 {8.0 21.82 35.64} k {0 1 2} {
-    dummy MPD_$k pmos 10 1 $x0 40.0 bottom
-    dummy MPD_[expr {$k + 3}] pmos 10 1 $x0 51.4 top
-    rect m1 [expr {$x0 - 0.15}] 38.7 [expr {$x0 + $p + 0.15}] 39.86
-    rect m1 [expr {$x0 - 0.15}] 61.54 [expr {$x0 + $p + 0.15}] 62.7
+set yb_mirror 4.0
+dummy MN_DL nmos 2.5 1 48.0 $yb_mirror top
+dev MN1A nmos 2.5 1 1 50.08 $yb_mirror bottom ;# 5/1 um as two fingers
+dev MN2 nmos 2.5 1 2 52.46 $yb_mirror bottom ;# 5/1 um, the middle pair
+dev MN1B nmos 2.5 1 1 56.22 $yb_mirror bottom
+dummy MN_DR nmos 2.5 1 58.3 $yb_mirror top
+foreach x0 {48.0 58.3} {
+    rect m1 [expr {$x0 - 0.15}] 6.64 [expr {$x0 + $p + 0.15}] 10.3
 }
-rect m1 10.08 50.14 34.94 51.26
-
-# straps, mirrored about the pd plate: sp1 sp2 pc pd below it, pd pc sp2 sp1 above
-set left_source [at 10.08 $p 0 8]
-set left_drain [at 10.08 $p 1 7]
-set right_source [at 23.9 $p 0 8]
-set right_drain [at 23.9 $p 1 7]
-strap 1.0 40.1 37.2 42.1 $left_source
-strap 1.0 42.6 37.2 44.6 $right_source
-strap 7.8 45.1 39.3 47.1 $right_drain
-strap 7.8 47.6 37.2 49.6 $left_drain
-strap 7.8 51.5 37.2 53.5 $right_drain
-strap 7.8 54.0 39.3 56.0 $left_drain
-strap 1.0 56.5 37.2 58.5 $left_source
-strap 1.0 59.0 37.2 61.0 $right_source
-
-# RS1 and RS2 side by side left of the well, tops to vdd
-set rs [magic::gencell_makecell sg13g2::rppd w 2 l 3.85 bar 0 guard 0] ;# 0.5 kOhm, matched pair
-place $rs RS1 2.0 46.2
-place $rs RS2 5.0 46.2
-rect m2 1.8 41.0 2.2 44.2
-via 2 2.0 41.1
-rect m2 4.8 43.4 5.2 44.2
-via 2 5.0 43.6
-foreach x {2.0 5.0} {
-    rect m2 [expr {$x - 0.2}] 48.2 [expr {$x + 0.2}] 64.5
-    via 2 $x 64.3
+rect m1 49.93 3.3 57.75 3.86
+foreach x {51.46 56.22} {
+    diode $x $yb_mirror 2.5 bottom
 }
 
-# trunks: sp1 and sp2 on the left, pd down the middle, pc on the right
-rect m4 1.4 40.1 2.4 61.0
-rect m4 4.4 42.6 5.4 58.5
-foreach y {41.1 60.0} { via 3 1.9 $y }
-foreach y {43.6 57.5} { via 3 4.9 $y }
-rect m4 22.0 27.0 23.0 53.5
-foreach y {29.2 48.6 52.5} { via 3 22.5 $y }
-stack 22.5 50.7 1 4
-rect m4 38.2 41.0 39.2 56.0
-foreach y {42.45 46.1 55.0} { via 3 38.7 $y }
+# sn1 on the outer contacts, sn2 on the pair's ends, mo up on the middle contact's Metal2
+strap 49.8 5.45 61.3 6.45 {50.08 57.6}
+strap 52.2 4.15 62.8 5.15 {52.46 55.22}
+rect m2 53.74 6.4 53.94 8.0
+via 2 53.84 7.75
+via 3 53.5 7.75
+rect m3 53.3 7.55 54.04 7.95
+
+# fm comes down to the gate line from the cascode row
+stack 51.5 3.55 1 4
 
 # ---------------------------------------------------------------------------
-# MP3, the copy cascode: 40 fingers on pc at both ends, its dummies apart on vdd
+# MN4, the output cascode: 10 fingers of 10 um with mo at both ends, its dummies apart on vss
 
-set p 0.88
-dev MP3 pmos 10 0.5 40 42.58 40.0 top ;# 400/0.5 um
-dummy MP3_DL pmos 10 0.5 41.0 40.0 bottom
-dummy MP3_DR pmos 10 0.5 78.48 40.0 bottom
-foreach x0 {41.0 78.48} {
-    rect m1 [expr {$x0 - 0.15}] 38.7 [expr {$x0 + $p + 0.15}] 39.86
+set p 0.68
+set yb_casc 12.0
+dev MN4 nmos 10 0.3 10 50.0 $yb_casc top ;# 100/0.3 um
+dummy MN4_DL nmos 10 0.3 48.62 $yb_casc bottom
+dummy MN4_DR nmos 10 0.3 57.5 $yb_casc bottom
+foreach x0 {48.62 57.5} {
+    rect m1 [expr {$x0 - 0.15}] 10.3 [expr {$x0 + $p + 0.15}] 11.86
 }
-rect m1 42.58 50.14 77.78 50.8
-strap 38.0 40.1 79.5 44.8 [at 42.58 $p 0 40]
-strap 41.0 45.3 79.5 49.9 [at 42.58 $p 1 39]
+ptie 47.6 9.9 60.0 10.3
+strap 49.8 12.2 57.0 14.4 [at 50.0 $p 0 10]
+strap 48.6 14.9 67.0 17.1 [at 50.0 $p 1 9]
+rect m4 53.1 7.55 53.9 13.5
+via 3 53.5 13.3
 
-# ---------------------------------------------------------------------------
-# copies of ib: MP6 MP0 MP7 in one row of single 8 um fingers between two dummies, and the replica MP8
-
-set p 4.38
-dummy MPM_DL pmos 8 4 88.0 40.0 bottom
-dev MP6 pmos 8 4 1 93.38 40.0 top ;# 8/4 um each, the diode MP0 in the middle
-dev MP0 pmos 8 4 1 98.76 40.0 top
-dev MP7 pmos 8 4 1 104.14 40.0 top
-dummy MPM_DR pmos 8 4 109.52 40.0 bottom
-foreach x0 {88.0 109.52} {
-    rect m1 [expr {$x0 - 0.15}] 38.7 [expr {$x0 + $p + 0.15}] 39.86
-}
-rect m1 93.38 48.14 108.52 48.8
-rect m1 102.99 47.8 103.29 48.3
-strap 87.8 40.1 114.1 43.8 {88.0 92.38 93.38 98.76 104.14 109.52 113.9}
-strap 97.3 44.3 100.1 47.9 97.76
-strap 107.3 44.3 109.0 47.9 108.52
-
-set p 1.38
-dev MP8 pmos 8 1 1 118.0 40.0 top ;# 8/1 um, MP1's density
-rect m1 119.23 47.8 119.53 48.3
-strap 117.4 40.1 118.6 43.8 118.0
-strap 118.8 44.3 120.0 47.9 119.38
-
-# well and its taps
-rect nwell 7.2 37.9 40.2 63.6
-rect nwell 7.2 37.9 126.0 51.0
-ntie 7.6 38.4 125.5 38.8
-ntie 7.6 62.6 37.4 63.0
-
-# ---------------------------------------------------------------------------
-# nets between the rows: Metal3 runs east-west in the channel under the well, Metal4 north-south
-
-# nd: both M1 rows, MC1's sources and, far up, RY
-rect m4 9.0 6.25 10.2 71.0
-foreach y {7.3 16.1 24.0} { via 3 9.6 $y }
-
-# vcas to the gates of MC1, MN3 and MN9
-rect m3 21.0 32.0 133.5 32.6
-rect m1 18.0 31.74 24.8 32.4
-stack 21.4 32.1 1 3
-rect m1 52.0 25.14 65.2 25.9
-stack 55.0 25.6 1 4
-rect m4 54.6 25.4 55.4 32.6
+# vcas on the gate bar, up to its line
+rect m1 50.0 22.14 56.8 22.7
+stack 55.0 22.45 1 4
+rect m4 54.6 22.25 55.4 32.6
 via 3 55.0 32.3
-rect m1 109.72 23.14 110.4 23.9
-stack 110.0 23.65 1 4
-rect m4 109.6 23.45 110.4 32.6
-via 3 110.0 32.3
-
-# vcr from MN7 to MP7
-rect m3 27.9 33.2 108.3 33.8
-rect m4 27.9 24.3 28.7 33.8
-foreach y {25.4 33.5} { via 3 28.3 $y }
-rect m4 107.4 33.2 108.3 81.1
-foreach y {33.5 46.1} { via 3 107.85 $y }
-
-# ncr from MN7 up to RC
-rect m4 30.3 21.8 31.1 69.0
-via 3 30.7 22.75
-
-# ns from the MN4 row to MN3, hz from MN3 to MP3 and east
-rect m4 56.6 7.5 57.6 19.8
-foreach y {8.6 10.0 16.6 18.0} { via 3 57.1 $y }
-rect m3 60.5 34.4 172.0 35.0
-rect m4 60.5 20.3 61.5 49.9
-foreach y {22.6 34.7 47.6} { via 3 61.0 $y }
-
-# ib: the diodes' bar down to the port and east to MP5
-stack 102.0 48.5 1 4
-rect m4 101.5 0.3 102.5 48.9
-rect m3 101.8 48.3 147.0 48.9
-
-# vpc: MP3's gates, MN9's drain, the MP8 diode, on to CP
-rect m3 59.0 50.5 150.0 51.1
-stack 60.0 50.5 1 3
-rect m2 111.0 22.9 111.2 24.6
-stack 111.1 24.3 2 4
-rect m4 110.7 24.1 111.5 51.1
-via 3 111.1 50.8
-rect m4 119.0 44.5 120.0 51.1
-foreach y {46.1 50.8} { via 3 119.5 $y }
-
-# sp8 up to RS8
-rect m4 117.0 40.3 117.9 70.0
-via 3 117.45 42.0
-
-# nref from MN6 to MP6 and up to RF
-rect m4 99.06 12.4 100.06 86.0
-via 3 99.56 46.1
-
-# vbn from the MN4 gates up to RF and CF
-rect m4 103.94 2.3 104.94 85.0
-
-# vss: a trunk at the left edge and a spine up the middle, which CF's plate lands on later
-rect m3 0.4 8.85 1.6 14.55
-rect m4 0.4 0.4 1.6 36.0
-foreach y {9.9 13.5} { via 3 1.0 $y }
-stack 1.0 1.1 1 4
-rect m4 73.2 0.4 74.2 146.0
-stack 73.7 1.1 1 4
-via 3 73.7 5.1
-stack 73.7 13.7 1 4
-
-# vdd rail above the well: RS1, RS2, the well's upper taps, the copies' sources, RY, RS8, MP5 and CP
-rect m3 0.4 62.5 180.6 65.0
-foreach x {12.0 20.0 30.0} { stack $x 62.8 1 3 }
-rect m4 89.0 40.1 90.0 65.0
-foreach y {42.0 63.8} { via 3 89.5 $y }
 
 # ---------------------------------------------------------------------------
-# resistors, their legs east-west: the rhigh legs of RF (0 to 2) and RV (3 to 12), then RY, RS8 and RC
-
-set length 123.4
-set rhigh [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length nx 13 bar 0 guard 0] ;# 336 kOhm a leg
-place $rhigh RFV 70.0 77.88 90
-set west [expr {70.0 - $length / 2 - 0.24}]
-set east [expr {70.0 + $length / 2 + 0.24}]
-for {set i 0} {$i <= 12} {incr i} {
-    set leg($i) [expr {77.88 + (6 - $i) * 0.98}]
-}
-
-# meander joins: RF 0-1 west, 1-2 east; RV 3-4 west, 4-5 east and so on
-foreach {i x} [list 0 $west 1 $east 3 $west 4 $east 5 $west 6 $east 7 $west 8 $east 9 $west 10 $east 11 $west] {
-    rect m2 [expr {$x - 0.18}] [expr {$leg([expr {$i + 1}]) - 0.185}] [expr {$x + 0.18}] [expr {$leg($i) + 0.185}]
-}
-
-# RF: nref in on leg 0 east, vbn out on leg 2 west
-rect m2 [expr {$east - 0.18}] $leg(0) [expr {$east + 0.18}] 85.6
-via 2 $east 85.4
-rect m3 99.06 85.1 [expr {$east + 0.2}] 85.7
-via 3 99.56 85.4
-via 2 $west $leg(2)
-rect m3 [expr {$west - 0.2}] [expr {$leg(2) - 0.3}] 104.94 [expr {$leg(2) + 0.3}]
-via 3 104.44 $leg(2)
-
-# RV: vcr in on leg 3 east, vcas out on leg 12 east
-via 2 $east $leg(3)
-rect m3 107.4 [expr {$leg(3) - 0.3}] [expr {$east + 0.2}] [expr {$leg(3) + 0.3}]
-via 3 107.85 $leg(3)
-rect m2 $east [expr {$leg(12) - 0.2}] 133.2 [expr {$leg(12) + 0.2}]
-stack 133.0 $leg(12) 2 4
-rect m4 132.6 31.9 133.4 95.3
-via 3 133.0 32.3
-
-set ry [magic::gencell_makecell sg13g2::rppd w 0.5 l 100 bar 0 guard 0] ;# 52 kOhm
-set rs8 [magic::gencell_makecell sg13g2::rppd w 0.5 l 57 bar 0 guard 0] ;# 29.6 kOhm
-set rc [magic::gencell_makecell sg13g2::rppd w 0.5 l 38 bar 0 guard 0] ;# 19 kOhm
-place $ry RY 59.84 70.6 90
-place $rs8 RS8 88.71 69.3 90
-place $rc RC 49.94 68.0 90
-
-# RY: nd west, vdd east
-stack 9.6 70.6 2 4
-rect m2 109.88 64.0 110.28 70.8
-via 2 110.08 64.3
-# RS8: vdd west, sp8 east
-rect m2 59.77 64.0 60.17 69.5
-via 2 59.97 64.3
-stack 117.45 69.3 2 4
-# RC: ncr west, vss east to the spine
-stack 30.7 68.0 2 4
-rect m2 69.0 67.8 73.9 68.2
-stack 73.7 68.0 2 4
-
-# ---------------------------------------------------------------------------
-# output stage: MP5 under CP, M5 below it
-
-set p 4.38
-dummy MP5_DL pmos 4 4 140.0 40.0 bottom
-dev MP5 pmos 4 4 13 144.38 40.0 top ;# 52/4 um
-dummy MP5_DR pmos 4 4 202.02 40.0 bottom
-foreach x0 {140.0 202.02} {
-    rect m1 [expr {$x0 - 0.15}] 38.7 [expr {$x0 + $p + 0.15}] 39.86
-}
-rect nwell 139.5 37.9 207.0 45.0
-ntie 140.0 38.4 206.5 38.8
-strap 139.8 40.1 206.6 41.8 [concat 140.0 [at 144.38 $p 0 12] 202.02 206.4]
-strap 143.9 42.3 201.8 43.9 [at 144.38 $p 1 13]
-rect m1 144.38 44.14 201.32 44.8
-stack 146.56 44.55 1 4
-rect m4 146.16 44.3 146.96 48.9
-via 3 146.56 48.6
+# M5, stage 2, with dummies sharing its vss diffusion; hz comes down from the strap above
 
 set p 0.51
-dev M5 nmos 4 0.13 2 169.49 16.0 top ;# 8/0.13 um
-dummy M5_DL nmos 4 0.13 168.98 16.0 bottom
-dummy M5_DR nmos 4 0.13 170.51 16.0 bottom
-ptie 167.0 14.6 172.5 15.0
-foreach x0 {168.98 170.51} {
-    rect m1 [expr {$x0 - 0.15}] 14.9 [expr {$x0 + $p + 0.15}] 15.86
+dev M5 nmos 3 0.13 2 66.0 $yb_mirror top ;# 6/0.13 um
+dummy M5_DL nmos 3 0.13 65.49 $yb_mirror bottom
+dummy M5_DR nmos 3 0.13 67.02 $yb_mirror bottom
+foreach x {65.49 66.0 67.02 67.53} {
+    rect m1 [expr {$x - 0.15}] 1.2 [expr {$x + 0.15}] 4.1
 }
-strap 167.2 18.5 171.2 19.9 {168.98 169.49 170.51 171.02}
-rect m4 167.2 0.4 168.2 19.9
-via 3 167.7 19.2
-stack 167.7 1.1 1 4
-# hz to the gate from the run above
-rect m1 169.49 20.14 170.51 20.8
-stack 170.0 20.55 1 4
-rect m4 169.6 20.3 170.4 35.0
-via 3 170.0 34.7
-# out: M5's drain, MP5's drains, CC's bottom plate and the port
-strap 169.8 16.4 183.4 18.1 170.0
-rect m4 182.6 16.4 183.4 70.4
-foreach y {17.25 26.5 43.1} { via 3 183.0 $y }
-rect m3 182.6 26.0 209.9 27.0
+rect m1 65.85 7.14 67.17 7.9
+stack 66.6 7.6 1 4
+rect m4 66.2 7.4 67.0 16.4
+via 3 66.6 16.0
+# out leaves downwards on the drain's Metal2
+rect m2 66.41 2.0 66.61 4.1
+via 2 66.51 2.2
+rect m3 66.3 1.9 70.0 2.5
 
-# RZ from hz up to CC's top plate
-set rz [magic::gencell_makecell sg13g2::rppd w 1 l 8 bar 0 guard 0] ;# 2.1 kOhm
-place $rz RZ 151.0 63.4
-rect m4 150.6 34.4 151.4 59.5
-via 3 151.0 34.7
-stack 151.0 59.16 2 4
-stack 151.0 67.64 2 4
-rect m4 148.6 67.4 151.4 68.0
-rect m4 148.6 67.4 149.4 70.4
+# the mirror's degeneration, tops to sn1 and sn2, bottoms to the tie
+set rn [magic::gencell_makecell sg13g2::rppd w 0.5 l 4 bar 0 guard 0] ;# 2.1 kOhm, matched pair
+place $rn RN1 61.0 5.25
+place $rn RN2 62.5 5.25
+foreach {x y} {61.0 5.95 62.5 4.65} {
+    rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] 7.6
+    via 2 $x $y
+}
+foreach x {61.0 62.5} {
+    rect m2 [expr {$x - 0.2}] 0.9 [expr {$x + 0.2}] 3.2
+    via 1 $x 1.1
+}
+
+ptie 0.8 0.9 186.0 1.3
+rect m1 47.0 1.2 47.9 10.3
+
+# the M1 rows' vss strap down to the tie
+rect m3 0.4 8.85 1.6 14.55
+rect m4 0.4 0.4 1.6 14.55
+foreach y {9.9 13.5} { via 3 1.0 $y }
+stack 1.0 1.1 1 4
 
 # ---------------------------------------------------------------------------
-# capacitors, Metal5 and TopMetal1 over the devices. CF is four 70.7 um squares, under the 5625 um2 of
-# MIM.g, with 4 um channels between them where its vss plate meets the spine and vbn comes up. The others
-# bring their top plates down between CF and the right column.
+# The PMOS units, 10/2 um fingers in one row: MP1 in ten pairs and one single finger, MP2 and MP0 in
+# the middle, MP6 and MP5 at the east end. Every island has its own source, so they stand 1 um apart.
+# MP1 and MP2 take pb on bars above the row, MP0, MP6 and MP5 take ib on bars below it.
 
-set cf [magic::gencell_makecell sg13g2::cap_cmim w 70.7 l 70.7] ;# a quarter of 30 pF
-foreach {name x y} {CF0 36.35 36.35 CF1 111.05 36.35 CF2 36.35 111.05 CF3 111.05 111.05} {
+set p 2.38
+set p_unit $p
+set yb_unit 40.0
+set w_unit 10
+dummy MPU_DL pmos 10 2 8.0 $yb_unit bottom
+set islands {
+    MP1_0 2 top MP1_1 2 top MP1_2 2 top MP1_3 2 top MP1_4 2 top
+    MP2_0 1 top MP0 1 bottom MP1_5 1 top MP2_1 1 top
+    MP1_6 2 top MP1_7 2 top MP1_8 2 top MP1_9 2 top MP1_10 2 top
+    MP6 1 bottom MP5 5 bottom
+}
+set x0 11.08
+foreach {name nf gate} $islands {
+    dev $name pmos $w_unit 2 $nf $x0 $yb_unit $gate
+    set start($name) $x0
+    set x0 [expr {$x0 + $nf * $p + 1.0}]
+}
+dummy MPU_DR pmos 10 2 [expr {$x0 - 0.3}] $yb_unit top
+set x_dr [expr {$x0 - 0.3}]
+
+# contacts of each island
+proc contact {name k} {
+    global start p_unit
+    return [expr {$start($name) + $k * $p_unit}]
+}
+
+# pb line over the row, ib line below it
+rect m1 [contact MP1_0 0] 50.14 [expr {[contact MP5 5] + 0.2}] 50.7
+rect m1 [contact MP0 0] 39.3 [expr {$x_dr + $p_unit + 1.5}] 39.86
+diode [contact MP0 1] $yb_unit $w_unit bottom
+
+# straps: sp1 and fd along the row, sp2 and pc over the middle, the end devices' own
+set mp1_pairs {MP1_0 MP1_1 MP1_2 MP1_3 MP1_4 MP1_6 MP1_7 MP1_8 MP1_9 MP1_10}
+set sp1 {}
+set fd {}
+foreach name $mp1_pairs {
+    lappend sp1 [contact $name 0] [contact $name 2]
+    lappend fd [contact $name 1]
+}
+lappend sp1 [contact MP1_5 1]
+lappend fd [contact MP1_5 0]
+strap 10.8 40.2 [expr {[contact MP1_10 2] + 0.3}] 42.0 $sp1
+strap 10.8 42.5 [expr {[contact MP1_10 2] + 0.3}] 44.3 $fd
+strap [expr {[contact MP2_0 0] - 0.3}] 44.8 [expr {[contact MP2_1 1] + 0.3}] 46.6 [list [contact MP2_0 0] [contact MP2_1 1]]
+strap [expr {[contact MP2_0 1] - 0.3}] 47.1 [expr {[contact MP2_1 0] + 0.3}] 48.9 [list [contact MP2_0 1] [contact MP2_1 0]]
+strap [expr {[contact MP6 0] - 0.3}] 40.2 [expr {[contact MP6 0] + 0.3}] 42.0 [contact MP6 0]
+strap [expr {[contact MP6 1] - 0.3}] 42.5 [expr {[contact MP6 1] + 0.3}] 44.3 [contact MP6 1]
+strap [expr {[contact MP5 0] - 0.3}] 44.8 [expr {[contact MP5 4] + 0.3}] 46.6 [at [contact MP5 0] $p 0 4]
+strap [expr {[contact MP5 1] - 0.3}] 47.1 [expr {[contact MP5 5] + 0.3}] 48.9 [at [contact MP5 1] $p 0 4]
+
+# MP0's source leaves downwards on its Metal2, below the ib line
+set x_sp0 [contact MP0 0]
+rect m2 [expr {$x_sp0 - 0.1}] 37.2 [expr {$x_sp0 + 0.1}] 40.1
+stack $x_sp0 37.4 2 4
+
+# the row's dummies on vdd through the ties
+rect m1 7.85 38.7 10.53 39.86
+rect m1 [expr {$x_dr - 0.15}] 50.14 [expr {$x_dr + $p + 0.15}] 51.4
+stack 99.5 51.2 1 4
+
+# ---------------------------------------------------------------------------
+# MP3 and MP4, the cascodes, as A BB A above the middle of the unit row, gates on vpc above them
+
+set p 0.88
+set yb_top 52.0
+dummy MPC_DL pmos 10 0.5 41.0 $yb_top top
+dev MP3A pmos 10 0.5 1 42.58 $yb_top top ;# 20/0.5 um as two fingers
+dev MP4 pmos 10 0.5 2 44.46 $yb_top top ;# 20/0.5 um, the middle pair
+dev MP3B pmos 10 0.5 1 47.22 $yb_top top
+dummy MPC_DR pmos 10 0.5 48.8 $yb_top top
+foreach x0 {41.0 48.8} {
+    rect m1 [expr {$x0 - 0.15}] 62.14 [expr {$x0 + $p + 0.15}] 63.4
+}
+rect m1 42.58 62.14 48.1 62.7
+strap 40.3 52.2 48.4 54.0 {42.58 48.1}
+strap 43.8 54.5 47.2 56.3 {44.46 46.22}
+strap 43.2 56.8 51.8 58.6 {43.46 47.22}
+strap 45.1 59.1 49.3 60.9 45.34
+
+# well and its taps
+rect nwell 7.2 37.9 [expr {$x_dr + $p_unit + 0.6}] 64.2
+ntie 7.6 38.4 [expr {$x_dr + $p_unit + 0.2}] 38.8
+ntie 40.6 63.3 50.4 63.7
+stack 50.0 63.5 1 4
+rect m4 49.6 63.3 50.4 88.4
+via 3 50.0 88.0
+
+# ---------------------------------------------------------------------------
+# vertical runs on Metal4 between the rows and to the bias lines
+
+# fd: the MC1 drains, the unit row and the cascodes' sources
+rect m4 40.1 29.0 40.9 53.3
+foreach y {29.2 43.4 53.1} { via 3 40.5 $y }
+# pc: the MP2 drains to the MP4 sources
+rect m4 46.5 47.5 47.3 55.6
+foreach y {48.0 55.4} { via 3 46.9 $y }
+# hz: MN4's drains up to MP4's drain
+rect m4 48.6 15.6 49.4 60.4
+foreach y {16.0 60.0} { via 3 49.0 $y }
+# fm: the cascode drains down to the mirror's gate line
+rect m4 51.1 3.35 51.9 58.0
+via 3 51.5 57.7
+# vcr: MN7 up to its line, MP6's drain down to it
+rect m4 27.9 24.3 28.7 34.0
+foreach y {25.4 33.4} { via 3 28.3 $y }
+set x_vcr [contact MP6 1]
+rect m4 [expr {$x_vcr - 0.4}] 33.0 [expr {$x_vcr + 0.4}] 43.8
+foreach y {33.4 43.4} { via 3 $x_vcr $y }
+# ncr: MN7's source up to its line, RC from it to the tie
+rect m4 30.3 22.35 31.1 34.9
+foreach y {22.75 34.5} { via 3 30.7 $y }
+set rc [magic::gencell_makecell sg13g2::rhigh w 0.5 l 6.6 bar 0 guard 0] ;# 19 kOhm
+place $rc RC 33.5 26.0
+rect m2 33.3 29.4 33.7 34.7
+via 2 33.5 34.5
+rect m2 33.3 18.6 33.7 22.6
+via 1 33.5 18.8
+
+# the bias lines under the well, vcas to the MC1 gates
+rect m3 21.0 32.0 140.0 32.6
+rect m1 18.0 31.74 24.8 32.4
+stack 21.4 32.1 1 3
+rect m3 27.9 33.1 141.4 33.7
+rect m3 30.3 34.2 142.8 34.8
+
+# ---------------------------------------------------------------------------
+# nd from the M1 rows and MC1's sources up to RY, left of the well
+
+rect m4 9.0 6.25 10.2 37.0
+foreach y {7.3 16.1 24.0 36.6} { via 3 9.6 $y }
+set ry [magic::gencell_makecell sg13g2::rhigh w 0.5 l 26 bar 0 guard 0] ;# 71 kOhm
+place $ry RY 3.0 50.5
+rect m3 2.8 36.3 9.8 36.9
+stack 3.0 36.6 2 3
+rect m2 2.8 36.4 3.2 37.3
+
+# ---------------------------------------------------------------------------
+# source resistors above the well, tops on the vdd rail
+
+set rs0 [magic::gencell_makecell sg13g2::rppd w 0.5 l 19.2 bar 0 guard 0] ;# 10 kOhm, one unit
+set rs2 [magic::gencell_makecell sg13g2::rppd w 0.5 l 9.6 bar 0 guard 0] ;# 5 kOhm, two units
+set rs5 [magic::gencell_makecell sg13g2::rppd w 0.5 l 3.85 bar 0 guard 0] ;# 2 kOhm, five units
+set rs1 [magic::gencell_makecell sg13g2::rppd w 4 l 7.3 bar 0 guard 0] ;# 0.48 kOhm, 21 units
+set y_res 76.5
+place $rs1 RS1 14.0 $y_res
+place $rs2 RS2 36.0 $y_res
+place $rs0 RS0 [expr {$x_sp0 + 1.0}] $y_res
+place $rs0 RS6 [expr {[contact MP6 0] + 1.0}] $y_res
+place $rs5 RS5 [expr {[contact MP5 0] + 1.0}] $y_res
+
+# bottom ends down to their sources
+proc bottom {x y_end x_run y_strap} {
+    stack $x $y_end 2 4
+    rect m2 [expr {$x - 0.18}] [expr {$y_end - 0.3}] [expr {$x + 0.18}] [expr {$y_end + 0.3}]
+    rect m4 [expr {$x - 0.4}] [expr {min($y_end, $y_strap) - 0.2}] [expr {$x + 0.4}] [expr {max($y_end, $y_strap) + 0.2}]
+}
+bottom 14.0 [expr {$y_res - 3.895}] 14.0 41.1
+via 3 14.0 41.1
+bottom 36.0 [expr {$y_res - 5.04}] 36.0 45.7
+rect m3 35.6 45.3 [expr {[contact MP2_0 0] - 0.2}] 46.1
+via 3 36.0 45.7
+bottom [expr {$x_sp0 + 1.0}] [expr {$y_res - 9.84}] [expr {$x_sp0 + 1.0}] 37.4
+rect m3 $x_sp0 37.2 [expr {$x_sp0 + 1.2}] 37.6
+rect m4 [expr {$x_sp0 - 0.2}] 37.2 [expr {$x_sp0 + 1.4}] 37.6
+set x_rs6 [expr {[contact MP6 0] + 1.0}]
+bottom $x_rs6 [expr {$y_res - 9.84}] $x_rs6 41.1
+rect m3 [contact MP6 0] 40.2 [expr {$x_rs6 + 0.2}] 42.0
+via 3 $x_rs6 41.1
+set x_rs5 [expr {[contact MP5 0] + 1.0}]
+bottom $x_rs5 [expr {$y_res - 2.165}] $x_rs5 45.7
+via 3 $x_rs5 45.7
+
+# vdd rail over the tops, down to the well's taps at both ends
+rect m3 0.4 87.6 101.0 88.4
+foreach {x top} [list 14.0 [expr {$y_res + 3.895}] 36.0 [expr {$y_res + 5.04}] [expr {$x_sp0 + 1.0}] [expr {$y_res + 9.84}] \
+        $x_rs6 [expr {$y_res + 9.84}] $x_rs5 [expr {$y_res + 2.165}]] {
+    rect m2 [expr {$x - 0.2}] [expr {$top - 0.2}] [expr {$x + 0.2}] 88.2
+    via 2 $x 88.0
+}
+rect m2 2.8 63.7 3.2 88.2
+via 2 3.0 88.0
+foreach x {7.8 99.5} {
+    rect m4 [expr {$x - 0.4}] 38.4 [expr {$x + 0.4}] 88.4
+    stack $x 38.6 1 4
+    via 3 $x 88.0
+}
+
+# ---------------------------------------------------------------------------
+# rhigh legs, east-west: RF (0 to 5), RV (6 to 15), RP (16 to 25); every start and end on the east
+
+set length 123.4
+set rhigh [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length nx 26 bar 0 guard 0] ;# 336 kOhm a leg
+set x_legs 70.0
+set y_legs 102.0
+place $rhigh RFVP $x_legs $y_legs 90
+set west [expr {$x_legs - $length / 2 - 0.24}]
+set east [expr {$x_legs + $length / 2 + 0.24}]
+for {set i 0} {$i <= 25} {incr i} {
+    set leg($i) [expr {$y_legs + (12.5 - $i) * 0.98}]
+}
+foreach {first last} {0 5 6 15 16 25} {
+    for {set i $first} {$i < $last} {incr i} {
+        set x [expr {($i - $first) % 2 ? $east : $west}]
+        rect m2 [expr {$x - 0.18}] [expr {$leg([expr {$i + 1}]) - 0.185}] [expr {$x + 0.18}] [expr {$leg($i) + 0.185}]
+    }
+}
+
+# each end out east on Metal2 to a stack; the stacks stand apart where legs are neighbours
+foreach {i x} {0 134.0 5 135.4 6 136.8 15 138.2 16 139.6 25 141.0} {
+    rect m2 $east [expr {$leg($i) - 0.2}] [expr {$x + 0.2}] [expr {$leg($i) + 0.2}]
+    stack $x $leg($i) 2 4
+    set end($i) $x
+}
+
+# ib: the port, the ib line under the unit row and RF's start
+set x_ib $end(0)
+rect m4 [expr {$x_ib - 0.4}] 0.3 [expr {$x_ib + 0.4}] $leg(0)
+set x_ibstack [expr {$x_dr + $p_unit + 1.3}]
+stack $x_ibstack 39.55 1 3
+rect m3 $x_ibstack 39.25 $x_ib 39.85
+via 3 $x_ib 39.55
+
+# pb: RF's end to the pb line over the unit row, and on to CF
+rect m4 [expr {$end(5) - 0.4}] 50.0 [expr {$end(5) + 0.4}] $leg(5)
+set x_pbstack [expr {[contact MP5 5] + 0.1}]
+stack $x_pbstack 50.42 1 3
+rect m3 $x_pbstack 50.12 $end(5) 50.72
+via 3 $end(5) 50.42
+
+# vcr, vcas and ncr down to their lines; vpc over to the cascode gates
+foreach {i y} {6 33.4 15 32.3 16 34.5} {
+    rect m4 [expr {$end($i) - 0.4}] [expr {$y - 0.4}] [expr {$end($i) + 0.4}] $leg($i)
+    via 3 $end($i) $y
+}
+rect m4 [expr {$end(25) - 0.4}] 62.0 [expr {$end(25) + 0.4}] $leg(25)
+stack 45.3 62.42 1 3
+rect m3 45.3 62.12 $end(25) 62.72
+via 3 $end(25) 62.42
+
+# ---------------------------------------------------------------------------
+# hz on to RZ, out to the port, MP5 and CC
+
+set rz [magic::gencell_makecell sg13g2::rppd w 1 l 8 bar 0 guard 0] ;# 2.1 kOhm
+place $rz RZ 150.0 20.0
+rect m3 66.2 15.6 150.2 16.4
+stack 150.0 15.8 2 3
+stack 150.0 24.2 2 4
+
+# out: M5's drain, MP5's drains, the port and CC's bottom plate
+rect m4 69.6 1.9 70.4 48.0
+via 3 70.0 2.2
+rect m3 69.6 47.1 [expr {[contact MP5 1] - 0.3}] 48.9
+via 3 70.0 48.0
+rect m3 69.6 26.0 185.6 27.0
+via 3 70.0 26.5
+
+# ---------------------------------------------------------------------------
+# capacitors, Metal5 and TopMetal1 over the devices. CF is four 57.7 um squares (MIM.g allows 5625 um2 a
+# device) with 4 um channels between them; CP, CV and CC stand in a column to the east.
+
+set cf [magic::gencell_makecell sg13g2::cap_cmim w 57.7 l 57.7] ;# a quarter of 20 pF
+set c1 29.35
+set c2 91.05
+set c3 153.75
+foreach {name x y} [list CF0 $c1 $c1 CF1 $c2 $c1 CF2 $c1 $c2 CF3 $c2 $c2] {
     place $cf $name $x $y
 }
-rect m5 72.3 0.4 75.1 147.0
-rect m5 0.4 72.3 102.4 75.1
-rect m5 106.5 72.3 147.0 75.1
-rect m6 1.1 1.1 146.3 146.3
-foreach y {10.0 30.0 50.0 90.0 110.0 130.0} { via 4 73.7 $y }
-
-island 104.44 73.7
-
-set cv [magic::gencell_makecell sg13g2::cap_cmim w 57.7 l 57.7] ;# 5 pF
+place $cf CP $c3 $c1
+place $cf CV $c3 [expr {$c2 + 1.0}]
 set cc [magic::gencell_makecell sg13g2::cap_cmim w 29.4 l 29.4] ;# 1.3 pF
-set cp [magic::gencell_makecell sg13g2::cap_cmim w 25.8 l 25.8] ;# 1 pF
-place $cv CV 180.45 117.55
-place $cc CC 166.3 71.0
-place $cp CP 164.5 40.4
+place $cc CC $c3 140.6
 
-# CV: vss plate joined to CF's, vcas from RV's end
-rect m5 147.0 120.0 151.0 147.0
-island 149.0 95.0
-rect m6 148.2 94.18 151.8 95.82
-rect m3 132.6 94.7 149.4 95.3
-via 3 133.0 95.0
-via 3 149.0 95.0
+# CF's bottom plates joined with CP's on vdd, its top plates on one TopMetal1 sheet
+rect m5 58.6 0.0 61.8 58.6
+rect m5 58.6 61.8 61.8 120.4
+rect m5 0.0 58.6 58.6 61.8
+rect m5 61.8 58.6 120.4 61.8
+rect m5 120.0 0.0 125.0 58.6
+rect m6 0.7 0.7 119.7 119.7
+island 60.2 60.2
+rect m4 59.8 50.0 60.6 60.4
+rect m3 59.8 50.12 [expr {$end(5) - 0.2}] 50.72
+via 3 60.2 50.42
 
-# CC: nz from RZ, out through a tab on the east
-island 149.0 70.0
-rect m6 148.2 69.18 151.8 70.82
-rect m5 181.6 66.0 184.0 74.0
-via 4 183.0 70.0
+# vdd from the plates down to the rail's two runs
+foreach x {7.8 99.5} { via 4 $x 60.2 }
 
-# CP: vpc from its run, vdd through a tab on the east
-island 149.0 40.0
-rect m6 148.2 39.18 151.8 40.82
-rect m4 148.6 39.6 149.4 51.1
-via 3 149.0 50.8
-rect m5 178.0 36.0 180.6 44.0
-via 4 179.8 40.0
-rect m4 179.4 40.1 180.2 65.0
-foreach y {41.0 63.75} { via 3 179.8 $y }
+# CP: vpc from its island in the channel above it
+island $c3 60.7
+rect m6 [expr {$c3 - 0.82}] 57.8 [expr {$c3 + 0.82}] 61.52
+rect m4 [expr {$c3 - 0.4}] 60.7 [expr {$c3 + 0.4}] 62.72
+rect m3 $end(25) 62.12 [expr {$c3 + 0.2}] 62.72
+via 3 $c3 62.42
+
+# CV: vcas from the channel west of it, its vss plate down to the tie through a tab
+island 122.4 100.0
+rect m6 121.58 99.18 125.5 100.82
+rect m4 122.0 32.0 122.8 100.0
+via 3 122.4 32.3
+rect m5 182.8 70.0 187.0 74.0
+via 4 185.5 72.0
+rect m4 185.1 0.9 185.9 72.2
+stack 185.5 1.1 1 4
+
+# CC: nz from RZ, out on its plate through a tab
+island 150.0 123.4
+rect m6 149.18 122.58 150.82 126.5
+rect m4 149.6 24.2 150.4 123.4
+rect m5 168.0 126.0 172.0 130.0
+via 4 171.0 128.0
+rect m4 170.6 26.3 171.4 128.2
+via 3 171.0 26.5
 
 # ---------------------------------------------------------------------------
 # ports
 
-pin vdd m3 0.6 63.75 1
-pin vss m4 1.0 0.8 2
+pin vdd m3 0.6 88.0 1
+pin vss m1 1.0 1.1 2
 pin in m2 0.5 11.7 3
-pin out m3 209.6 26.5 4
-pin ib m4 102.0 0.6 5
+pin out m3 185.4 26.5 4
+pin ib m4 $x_ib 0.6 5
 
 writeall force
 gds write csa_magic.gds
