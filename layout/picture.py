@@ -1,4 +1,4 @@
-"""Generates doc/layout.png, the drawn core side by side: $PYTHON_EXE layout/picture.py [--out PNG] [GDS ...]"""
+"""Generates doc/layout.png, the drawn core side by side and again below Metal5: $PYTHON_EXE layout/picture.py [--out PNG] [GDS ...]"""
 import argparse
 import math
 import os
@@ -36,13 +36,26 @@ def scale_length(span_um):
     return max(step * decade for step in (1, 2, 5) if step * decade <= span_um / 5)
 
 
+# MIM, Vmim, Via4 and above: the second view leaves them out, so that the devices under the capacitors show
+UPPER_LAYERS = [(36, 0), (129, 0), (66, 0), (67, 0), (125, 0), (126, 0), (133, 0), (134, 0)]
+
+
+def strip_upper(picture, cell):
+    for layer in UPPER_LAYERS:
+        index = picture.find_layer(*layer)
+        if index is None:
+            continue
+        for called in [cell.cell_index()] + list(cell.called_cells()):
+            picture.cell(called).shapes(index).clear()
+
+
 def compose(paths):
     picture = db.Layout()
     picture.dbu = 0.001
     top = picture.create_cell("picture")
     note = top.shapes(picture.layer(*NOTE))
 
-    placed = []
+    sources = []
     for path in paths:
         if not path.is_file():
             sys.exit(f"picture: {path}: no such file")
@@ -51,25 +64,40 @@ def compose(paths):
             source.read(str(path))
         except RuntimeError as error:
             sys.exit(f"picture: {path}: unreadable ({error})")
-        cell = picture.create_cell(path.stem)
-        cell.copy_tree(top_cell(source, path))
-        placed.append(cell)
+        sources.append((path, source))
 
-    # cells side by side on one baseline, a tenth of the tallest apart
-    tallest = max(cell.bbox().height() for cell in placed)
+    # two rows of the cells side by side: as drawn, and below it without the capacitors and top metals
+    rows = []
+    for suffix in ("", "_below_metal5"):
+        row = []
+        for path, source in sources:
+            cell = picture.create_cell(path.stem + suffix)
+            cell.copy_tree(top_cell(source, path))
+            if suffix:
+                strip_upper(picture, cell)
+            row.append(cell)
+        rows.append(row)
+
+    tallest = max(cell.bbox().height() for cell in rows[0])
     gap = tallest // 10
-    x = 0
-    for cell in placed:
-        box = cell.bbox()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
-        name = lettering(cell.name, tallest / 14, box.width() + gap / 2, picture.dbu)
-        note.insert(name.moved(x + (box.width() - name.bbox().width()) // 2, tallest + gap // 2))
-        x += box.width() + gap
+    widest = 0
+    for number, row in enumerate(rows):
+        x = 0
+        base = -number * (tallest + 3 * gap)
+        for cell in row:
+            box = cell.bbox()
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, base - box.bottom)))
+            title = cell.name.upper() if number == 0 else f"{cell.name.split('_below')[0].upper()} BELOW METAL5"
+            name = lettering(title, tallest / 14, box.width() + gap / 2, picture.dbu)
+            note.insert(name.moved(x + (box.width() - name.bbox().width()) // 2, base + tallest + gap // 2))
+            x += box.width() + gap
+        widest = max(widest, x)
 
-    # scale bar below the first cell
+    # scale bar below the last row
     span = top.bbox()
     length = scale_length(span.width() * picture.dbu)
-    bar = db.Box(0, -gap, round(length / picture.dbu), -gap + max(tallest // 100, 1))
+    bottom = span.bottom - gap
+    bar = db.Box(0, bottom, round(length / picture.dbu), bottom + max(tallest // 100, 1))
     note.insert(bar)
     label = lettering(f"{length:g} um", tallest / 30, span.width(), picture.dbu)
     note.insert(label.moved(bar.right + gap // 3, bar.bottom))
