@@ -45,6 +45,33 @@ Supply steps reached the input through the input cascode
    The CSA's share of the pad ripple fell about tenfold. The shaper op-amp and the buffer still give
    most of the step's 1,586 e- (``doc/attempts/supply_step.rst``).
 
+The folding source's gate filter let the bias noise through
+   The first cut of the folded cascode filtered pb with 1.2 MOhm and 7 pF, a 13 us corner. The bias
+   block's noise, which reaches M1's drain through MP1 at 21 times the ib current, then took 6.7% of
+   the pad noise power at tt and 9.1% at fast_hot, and RF itself 3.8%, so ENC rose to 251 e- at tt.
+   Fix: RF 2.4 MOhm and CF 20 pF. The bias share is 3.1% at tt and RF's 0.5%.
+
+No room for the input cascode of a wide-swing mirror
+   At fast_hot the mirror device's Vgs less its saturation voltage (0.14 to 0.2 V for the sizes tried)
+   is below the saturation voltage of the input cascode, so the input cascode of a wide-swing mirror
+   sat in triode, whether its gate came from vcas or from the mirror's own input. Fix: the mirror has
+   no input-side cascode. The output cascode MN4 is wide, and the 6% mirror error from the unequal
+   drain voltages moves M1 by about 1 uA.
+
+Mirror noise against the mirror pole
+   A short 8/0.5 um mirror at 20 uA had its pole near 380 MHz, but its flicker noise made the mirror
+   30% of M1's noise, and a long one with a tenth of M1's noise had its pole near 120 MHz. Fix:
+   5/1 um with 2.1 kOhm of degeneration, 250 MHz and 18% of M1's noise power. The loop keeps 72
+   degrees or more with the sensor.
+
+The fold node held against vss took the supply step
+   With vpc taken from the bias string, the fold node stays put when VDD steps, so MP1's Vsd follows
+   VDD, and MP1's gate follows it only through CF against MP1's Cgd to the quiet fold node. The CSA's
+   share of the pad ripple at 300 kHz rose from 10 to 70 mV/V. Fix: CP ties vpc to VDD above 8 kHz,
+   so the fold node follows a step, and RY from VDD to nd cancels the input drain's share as in the
+   first cut. RY in rppd left 6 to 24 mV/V over the corners, because the current it cancels grows at
+   fast_hot, so it is rhigh: 10, 5 and 12 mV/V.
+
 Bias
 ----
 
@@ -138,6 +165,11 @@ The guard well's capacitance is not extracted
    between the guard well (on the CSA output) and ground vanished with the wire load that had stood
    for it, and the loop read 3 degrees optimistic. Fix: ``spice/frontend.spice`` and the loop benches
    add the kit's well diode at the drawn well's size.
+
+TopMetal1 islands in 4 um channels
+   The top-plate islands of CP, CV and CC stood in the 4 um channels between capacitors, where
+   TopMetal1 keeps only 1.38 um from the plates beside it, below TM1.b (1.64 um). Fix: the column of
+   CP, CV and CC moved out by 1 um, so the channels are 5.4 um wide on TopMetal1.
 
 Measurement
 -----------
