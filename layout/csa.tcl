@@ -229,27 +229,27 @@ rect m3 53.3 7.55 54.04 7.95
 stack 51.5 3.55 1 4
 
 # ---------------------------------------------------------------------------
-# MN4, the output cascode: 10 fingers of 10 um with mo at both ends, its dummies apart on vss
+# MN4, the output cascode: 6 fingers of 10 um with mo at both ends, its dummies apart on vss
 
 set p 0.68
 set yb_casc 12.0
-dev MN4 nmos 10 0.3 10 50.0 $yb_casc top ;# 100/0.3 um
+dev MN4 nmos 10 0.3 6 50.0 $yb_casc top ;# 60/0.3 um
 dummy MN4_DL nmos 10 0.3 48.62 $yb_casc bottom
-dummy MN4_DR nmos 10 0.3 57.5 $yb_casc bottom
-foreach x0 {48.62 57.5} {
+dummy MN4_DR nmos 10 0.3 54.78 $yb_casc bottom
+foreach x0 {48.62 54.78} {
     rect m1 [expr {$x0 - 0.15}] 10.3 [expr {$x0 + $p + 0.15}] 11.86
 }
 ptie 47.6 9.9 60.0 10.3
-strap 49.8 12.2 57.0 14.4 [at 50.0 $p 0 10]
-strap 48.6 14.9 67.0 17.1 [at 50.0 $p 1 9]
+strap 49.8 12.2 54.3 14.4 [at 50.0 $p 0 6]
+strap 48.6 14.9 67.0 17.1 [at 50.0 $p 1 5]
 rect m4 53.1 7.55 53.9 13.5
 via 3 53.5 13.3
 
 # vcas on the gate bar, up to its line
-rect m1 50.0 22.14 56.8 22.7
-stack 55.0 22.45 1 4
-rect m4 54.6 22.25 55.4 32.6
-via 3 55.0 32.3
+rect m1 50.0 22.14 54.08 22.7
+stack 52.6 22.45 1 4
+rect m4 52.2 22.25 53.0 32.6
+via 3 52.6 32.3
 
 # ---------------------------------------------------------------------------
 # M5, stage 2, with dummies sharing its vss diffusion; hz comes down from the strap above
@@ -271,7 +271,7 @@ via 2 66.51 2.2
 rect m3 66.3 1.9 70.0 2.5
 
 # the mirror's degeneration, tops to sn1 and sn2, bottoms to the tie
-set rn [magic::gencell_makecell sg13g2::rppd w 0.5 l 4 bar 0 guard 0] ;# 2.1 kOhm, matched pair
+set rn [magic::gencell_makecell sg13g2::rppd w 0.5 l 3 bar 0 guard 0] ;# 1.6 kOhm, matched pair
 place $rn RN1 61.0 5.25
 place $rn RN2 62.5 5.25
 foreach {x y} {61.0 5.95 62.5 4.65} {
@@ -279,7 +279,7 @@ foreach {x y} {61.0 5.95 62.5 4.65} {
     via 2 $x $y
 }
 foreach x {61.0 62.5} {
-    rect m2 [expr {$x - 0.2}] 0.9 [expr {$x + 0.2}] 3.2
+    rect m2 [expr {$x - 0.2}] 0.9 [expr {$x + 0.2}] 3.6
     via 1 $x 1.1
 }
 

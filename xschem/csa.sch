@@ -68,12 +68,12 @@ C {lab_pin.sym} -20 1300 0 0 {name=l34 lab=fm}
 C {lab_pin.sym} 20 1330 0 1 {name=l35 lab=sn2}
 C {lab_pin.sym} 20 1300 0 1 {name=l36 lab=vss}
 T {mirror output, matched to MN1} 140 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MN4 l=0.3u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MN4 l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l37 lab=hz}
 C {lab_pin.sym} -20 1500 0 0 {name=l38 lab=vcas}
 C {lab_pin.sym} 20 1530 0 1 {name=l39 lab=mo}
 C {lab_pin.sym} 20 1500 0 1 {name=l40 lab=vss}
-T {100/0.3 um: output cascode, wide for a low saturation voltage at hz} 140 1490 0 0 0.2 0.2 {}
+T {60/0.3 um: output cascode, sized so that MN2 and MN4 share the room under hz} 140 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l41 lab=out}
 C {lab_pin.sym} -20 1700 0 0 {name=l42 lab=hz}
@@ -92,11 +92,11 @@ C {sg13g2_pr/rppd.sym} 20 2300 0 0 {name=RS5 w=0.5e-6 l=3.85e-6 model=rppd body=
 C {lab_pin.sym} 20 2270 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 20 2330 0 0 {name=l50 lab=sp5}
 T {2 kOhm, the MP5 units of RS1} 50 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 2460 0 0 {name=RN1 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 2460 0 0 {name=RN1 w=0.5e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 2430 0 0 {name=l51 lab=sn1}
 C {lab_pin.sym} 20 2490 0 0 {name=l52 lab=vss}
-T {2.1 kOhm, 40 mV: degenerates the mirror} 50 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 2620 0 0 {name=RN2 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.6 kOhm, 30 mV: degenerates the mirror} 50 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 2620 0 0 {name=RN2 w=0.5e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 2590 0 0 {name=l53 lab=sn2}
 C {lab_pin.sym} 20 2650 0 0 {name=l54 lab=vss}
 T {matched to RN1} 50 2610 0 0 0.2 0.2 {}
