@@ -61,8 +61,15 @@ No room for the input cascode of a wide-swing mirror
 Mirror noise against the mirror pole
    A short 8/0.5 um mirror at 20 uA had its pole near 380 MHz, but its flicker noise made the mirror
    30% of M1's noise, and a long one with a tenth of M1's noise had its pole near 120 MHz. Fix:
-   5/1 um with 2.1 kOhm of degeneration, 250 MHz and 18% of M1's noise power. The loop keeps 72
-   degrees or more with the sensor.
+   5/1 um with 1.6 kOhm of degeneration, 265 MHz and 21% of M1's noise power. The loop
+   keeps 72 degrees or more with the sensor.
+
+Output cascode in triode at ff, 85 C and 1.08 V
+   With a 100/0.3 um MN4 and 2.1 kOhm in the mirror, the csa_op deck at the crossing of ff and 85 C
+   with 1.08 V and typical passives left MN4 1 mV inside triode, while every corner kept 29 mV or more.
+   A wider cascode has a lower Vgs, which lifts its source by more than its saturation voltage falls.
+   Fix: MN4 60/0.3 um and 1.6 kOhm in the mirror. The crossing keeps 12 mV (MP4) and 16 mV (MN4), and
+   the corners 27 mV or more.
 
 The fold node held against vss took the supply step
    With vpc taken from the bias string, the fold node stays put when VDD steps, so MP1's Vsd follows
@@ -70,7 +77,7 @@ The fold node held against vss took the supply step
    share of the pad ripple at 300 kHz rose from 10 to 70 mV/V. Fix: CP ties vpc to VDD above 8 kHz,
    so the fold node follows a step, and RY from VDD to nd cancels the input drain's share as in the
    first cut. RY in rppd left 6 to 24 mV/V over the corners, because the current it cancels grows at
-   fast_hot, so it is rhigh: 10, 5 and 12 mV/V.
+   fast_hot, so it is rhigh: 9, 5 and 12 mV/V.
 
 Bias
 ----

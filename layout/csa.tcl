@@ -427,8 +427,8 @@ rect m3 30.3 34.2 142.8 34.8
 
 rect m4 9.0 6.25 10.2 37.0
 foreach y {7.3 16.1 24.0 36.6} { via 3 9.6 $y }
-set ry [magic::gencell_makecell sg13g2::rhigh w 0.5 l 26 bar 0 guard 0] ;# 71 kOhm
-place $ry RY 3.0 50.5
+set ry [magic::gencell_makecell sg13g2::rhigh w 0.5 l 28 bar 0 guard 0] ;# 76 kOhm
+place $ry RY 3.0 51.5
 rect m3 2.8 36.3 9.8 36.9
 stack 3.0 36.6 2 3
 rect m2 2.8 36.4 3.2 37.3

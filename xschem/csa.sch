@@ -100,10 +100,10 @@ C {sg13g2_pr/rppd.sym} 20 2620 0 0 {name=RN2 w=0.5e-6 l=3e-6 model=rppd body=vss
 C {lab_pin.sym} 20 2590 0 0 {name=l53 lab=sn2}
 C {lab_pin.sym} 20 2650 0 0 {name=l54 lab=vss}
 T {matched to RN1} 50 2610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 20 2780 0 0 {name=RY w=0.5e-6 l=26e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 20 2780 0 0 {name=RY w=0.5e-6 l=28e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 2750 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 20 2810 0 0 {name=l56 lab=nd}
-T {71 kOhm: cancels the rise of M1 current with VDD through the ro of MC1} 50 2770 0 0 0.2 0.2 {}
+T {76 kOhm: cancels the rise of M1 current with VDD through the ro of MC1} 50 2770 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 2940 0 0 {name=RZ w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 2910 0 0 {name=l57 lab=hz}
 C {lab_pin.sym} 20 2970 0 0 {name=l58 lab=nz}
