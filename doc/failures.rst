@@ -49,7 +49,7 @@ The folding source's gate filter let the bias noise through
    The first cut of the folded cascode filtered pb with 1.2 MOhm and 7 pF, a 13 us corner. The bias
    block's noise, which reaches M1's drain through MP1 at 21 times the ib current, then took 6.7% of
    the pad noise power at tt and 9.1% at fast_hot, and RF itself 3.8%, so ENC rose to 251 e- at tt.
-   Fix: RF 2.4 MOhm and CF 20 pF. The bias share is 3.1% at tt and RF's 0.5%.
+   Fix: RF 2.4 MOhm and CF 20 pF. The bias share is 3.1% at tt and RF's 0.4%.
 
 No room for the input cascode of a wide-swing mirror
    At fast_hot the mirror device's Vgs less its saturation voltage (0.14 to 0.2 V for the sizes tried)
