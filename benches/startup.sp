@@ -26,13 +26,13 @@ echo "slow_stop $&stop_slow" >> bench.txt
 echo "settle_window $&settle" >> bench.txt
 
 * The step cap is a fixed share of each run, so the 1 ms ramp costs no more steps than the fast one.
-let step = stop_fast / 10000
+let step = stop_fast / 4000
 tran $&step $&stop_fast 0 $&step uic
 wrdata startup_fast.txt i(vmon) v(xfe.xbias.kick_p) v(xfe.xbias.kick_n) v(in)
 destroy
 
 alter @vdd[pwl] = [ 0 0 $&ramp_slow $&supply ]
-let step = stop_slow / 10000
+let step = stop_slow / 4000
 tran $&step $&stop_slow 0 $&step uic
 wrdata startup_slow.txt i(vmon) v(xfe.xbias.kick_p) v(xfe.xbias.kick_n) v(in)
 .endc
