@@ -183,20 +183,20 @@ set p 0.68
 dev MC1 nmos 10 0.3 10 18.0 21.6 top ;# 100/0.3 um
 dummy MC1_DL nmos 10 0.3 16.62 21.6 bottom
 dummy MC1_DR nmos 10 0.3 25.5 21.6 bottom
-dev MN7 nmos 5 0.3 1 29.0 21.6 top ;# 5/0.3 um, MC1's current density at 10 uA
-dummy MN7_DL nmos 5 0.3 27.62 21.6 bottom
-dummy MN7_DR nmos 5 0.3 30.38 21.6 bottom
-foreach x0 {16.62 25.5 27.62 30.38} {
+dev MN7 nmos 5.5 0.3 2 29.0 21.6 top ;# 11/0.3 um, sets vcas above vpc
+dummy MN7_DL nmos 5.5 0.3 27.62 21.6 bottom
+dummy MN7_DR nmos 5.5 0.3 31.06 21.6 bottom
+foreach x0 {16.62 25.5 27.62 31.06} {
     rect m1 [expr {$x0 - 0.15}] 18.9 [expr {$x0 + $p + 0.15}] 21.46
 }
 # nd on the sources, fd on the drains, the fd strap running east to its trunk
 strap 8.9 21.7 26.5 26.4 [at 18.0 $p 0 10]
 strap 16.5 26.9 41.0 31.5 [at 18.0 $p 1 9]
 
-# MN7 diode, vcr on its drain and ncr on its source
-rect m1 28.85 26.3 29.15 26.9
-strap 27.7 24.3 30.0 26.5 29.0
-strap 28.8 21.7 31.2 23.8 29.68
+# MN7 diode, vcr on its middle drain and ncr on its sources
+diode 29.68 21.6 5.5 top
+strap 27.7 24.3 30.0 26.5 29.68
+strap 28.8 21.7 31.2 23.8 {29.0 30.36}
 
 # ---------------------------------------------------------------------------
 # The NMOS mirror MN1 MN2 as A BB A in 2.5 um fingers, with dummies apart on vss. The gate bars run
@@ -358,28 +358,28 @@ rect m1 [expr {$x_dr - 0.15}] 50.14 [expr {$x_dr + $p + 0.15}] 51.4
 stack 99.5 51.2 1 4
 
 # ---------------------------------------------------------------------------
-# MP3 and MP4, the cascodes, as A BB A above the middle of the unit row, gates on vpc above them
+# MP3 and MP4, the cascodes, as AA BBBB AA above the middle of the unit row, gates on vpc above them
 
 set p 0.88
 set yb_top 52.0
-dummy MPC_DL pmos 10 0.5 41.0 $yb_top top
-dev MP3A pmos 10 0.5 1 42.58 $yb_top top ;# 20/0.5 um as two fingers
-dev MP4 pmos 10 0.5 2 44.46 $yb_top top ;# 20/0.5 um, the middle pair
-dev MP3B pmos 10 0.5 1 47.22 $yb_top top
-dummy MPC_DR pmos 10 0.5 48.8 $yb_top top
-foreach x0 {41.0 48.8} {
+dummy MPC_DL pmos 10 0.5 39.24 $yb_top top
+dev MP3A pmos 10 0.5 2 40.82 $yb_top top ;# 40/0.5 um as two pairs
+dev MP4 pmos 10 0.5 4 43.58 $yb_top top ;# 40/0.5 um, the middle four
+dev MP3B pmos 10 0.5 2 48.10 $yb_top top
+dummy MPC_DR pmos 10 0.5 50.56 $yb_top top
+foreach x0 {39.24 50.56} {
     rect m1 [expr {$x0 - 0.15}] 62.14 [expr {$x0 + $p + 0.15}] 63.4
 }
-rect m1 42.58 62.14 48.1 62.7
-strap 40.3 52.2 48.4 54.0 {42.58 48.1}
-strap 43.8 54.5 47.2 56.3 {44.46 46.22}
-strap 43.2 56.8 51.8 58.6 {43.46 47.22}
-strap 45.1 59.1 49.3 60.9 45.34
+rect m1 40.82 62.14 49.86 62.7
+strap 39.0 52.2 50.1 54.0 {40.82 42.58 48.10 49.86}
+strap 43.3 54.5 47.4 56.3 {43.58 45.34 47.10}
+strap 41.5 56.8 51.9 58.6 {41.70 48.98}
+strap 44.2 59.1 49.4 60.9 {44.46 46.22}
 
 # well and its taps
 rect nwell 7.2 37.9 [expr {$x_dr + $p_unit + 0.6}] 64.2
 ntie 7.6 38.4 [expr {$x_dr + $p_unit + 0.2}] 38.8
-ntie 40.6 63.3 50.4 63.7
+ntie 39.2 63.3 51.4 63.7
 stack 50.0 63.5 1 4
 rect m4 49.6 63.3 50.4 88.4
 via 3 50.0 88.0
@@ -405,15 +405,20 @@ foreach y {25.4 33.4} { via 3 28.3 $y }
 set x_vcr [contact MP6 1]
 rect m4 [expr {$x_vcr - 0.4}] 33.0 [expr {$x_vcr + 0.4}] 43.8
 foreach y {33.4 43.4} { via 3 $x_vcr $y }
-# ncr: MN7's source up to its line, RC from it to the tie
+# ncr: MN7's sources up to its line
 rect m4 30.3 22.35 31.1 34.9
 foreach y {22.75 34.5} { via 3 30.7 $y }
-set rc [magic::gencell_makecell sg13g2::rhigh w 0.5 l 6.6 bar 0 guard 0] ;# 19 kOhm
-place $rc RC 33.5 26.0
-rect m2 33.3 29.4 33.7 34.7
-via 2 33.5 34.5
-rect m2 33.3 18.6 33.7 22.6
-via 1 33.5 18.8
+
+# RC1 from the ncr line down to RC2, RC2 on to the tie, east of the mirror where there is room
+set rc1 [magic::gencell_makecell sg13g2::rppd w 0.5 l 22 bar 0 guard 0] ;# 11.3 kOhm
+set rc2 [magic::gencell_makecell sg13g2::rhigh w 0.5 l 3.4 bar 0 guard 0] ;# 11.3 kOhm
+place $rc1 RC1 76.0 18.68
+place $rc2 RC2 78.5 5.5
+rect m2 75.8 29.7 76.2 34.7
+via 2 76.0 34.5
+rect m2 75.8 7.24 78.7 7.64
+rect m2 78.3 0.9 78.7 3.76
+via 1 78.5 1.1
 
 # the bias lines under the well, vcas to the MC1 gates
 rect m3 21.0 32.0 140.0 32.6
