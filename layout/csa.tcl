@@ -183,9 +183,9 @@ set p 0.68
 dev MC1 nmos 10 0.3 10 18.0 21.6 top ;# 100/0.3 um
 dummy MC1_DL nmos 10 0.3 16.62 21.6 bottom
 dummy MC1_DR nmos 10 0.3 25.5 21.6 bottom
-dev MN7 nmos 5.5 0.3 2 29.0 21.6 top ;# 11/0.3 um, sets vcas above vpc
-dummy MN7_DL nmos 5.5 0.3 27.62 21.6 bottom
-dummy MN7_DR nmos 5.5 0.3 31.06 21.6 bottom
+dev MN7 nmos 7 0.3 2 29.0 21.6 top ;# 14/0.3 um, sets vcas above vpc
+dummy MN7_DL nmos 7 0.3 27.62 21.6 bottom
+dummy MN7_DR nmos 7 0.3 31.06 21.6 bottom
 foreach x0 {16.62 25.5 27.62 31.06} {
     rect m1 [expr {$x0 - 0.15}] 18.9 [expr {$x0 + $p + 0.15}] 21.46
 }
@@ -194,7 +194,7 @@ strap 8.9 21.7 26.5 26.4 [at 18.0 $p 0 10]
 strap 16.5 26.9 41.0 31.5 [at 18.0 $p 1 9]
 
 # MN7 diode, vcr on its middle drain and ncr on its sources
-diode 29.68 21.6 5.5 top
+diode 29.68 21.6 7 top
 strap 27.7 24.3 30.0 26.5 29.68
 strap 28.8 21.7 31.2 23.8 {29.0 30.36}
 
@@ -410,13 +410,13 @@ rect m4 30.3 22.35 31.1 34.9
 foreach y {22.75 34.5} { via 3 30.7 $y }
 
 # RC1 from the ncr line down to RC2, RC2 on to the tie, east of the mirror where there is room
-set rc1 [magic::gencell_makecell sg13g2::rppd w 0.5 l 22 bar 0 guard 0] ;# 11.3 kOhm
-set rc2 [magic::gencell_makecell sg13g2::rhigh w 0.5 l 3.4 bar 0 guard 0] ;# 11.3 kOhm
-place $rc1 RC1 76.0 18.68
-place $rc2 RC2 78.5 5.5
-rect m2 75.8 29.7 76.2 34.7
+set rc1 [magic::gencell_makecell sg13g2::rppd w 0.5 l 23.3 bar 0 guard 0] ;# 12.0 kOhm
+set rc2 [magic::gencell_makecell sg13g2::rhigh w 0.5 l 3.6 bar 0 guard 0] ;# 12.0 kOhm
+place $rc1 RC1 76.0 19.53
+place $rc2 RC2 78.5 5.6
+rect m2 75.8 31.2 76.2 34.7
 via 2 76.0 34.5
-rect m2 75.8 7.24 78.7 7.64
+rect m2 75.8 7.44 78.7 7.84
 rect m2 78.3 0.9 78.7 3.76
 via 1 78.5 1.1
 
