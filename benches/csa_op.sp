@@ -13,6 +13,11 @@ op
 let iref = i(vmon)
 echo "iref $&iref" > bench.txt
 
+* cascode gates and the high-impedance node
+echo "vpc $&v(xfe.xcsa.vpc)" > csa_levels.txt
+echo "vcas $&v(xfe.xcsa.vcas)" >> csa_levels.txt
+echo "hz $&v(xfe.xcsa.hz)" >> csa_levels.txt
+
 * PROBES: lufen.csa_op puts one line for each finger of each CSA device here
 .endc
 .end

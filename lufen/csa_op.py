@@ -12,10 +12,12 @@ import sys
 from pathlib import Path
 
 from . import post
+from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "csa_op.sp"
 MARK = "* PROBES:"
+LEVELS = ("vpc", "vcas", "hz")
 
 # name: kind, drain, gate, source; drain and source of an extracted finger may come either way
 DEVICES = {
@@ -87,6 +89,22 @@ def probes(found):
     return lines
 
 
+def levels(path):
+    """The cascode gate levels and hz, in volts, from the file the deck echoes them to."""
+    try:
+        values = post.read_values(path)
+    except MeasureError as error:
+        raise RunError(str(error)) from None
+    found = {}
+    for name in LEVELS:
+        if len(values.get(name, [])) != 1:
+            raise RunError(f"{path.name}: expected one '{name}'")
+        found[name] = values[name][0]
+        if not 0 < found[name] < 2:
+            raise RunError(f"{path.name}: {name} at {found[name]:g} V")
+    return found
+
+
 def deck(header, netlist, found):
     text = DECK.read_text()
     if MARK not in text:
@@ -109,7 +127,11 @@ def main(argv):
     text = (folder / "run.log").read_text()
     if result.returncode != 0 or re.search(r"^Error", text, re.M):
         raise RunError(f"ngspice failed (see {folder / 'run.log'})")
-    return post.main(["csa_op", str(folder)])
+    status = post.main(["csa_op", str(folder)])
+    if status == 0:
+        for name, value in levels(folder / "csa_levels.txt").items():
+            print(f"{name}_v = {value:.6g}")
+    return status
 
 
 if __name__ == "__main__":

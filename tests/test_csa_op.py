@@ -58,3 +58,34 @@ def test_the_deck_gets_a_probe_line_for_every_finger():
     assert text.count(">> csa_sat.txt") == 11
     assert text.count(">> csa_small.txt") == 2
     assert "@n.xfe.xcsa.xmp3.nsg13_lv_pmos[vdss]" in text
+
+
+def test_levels_are_read_in_volts(tmp_path):
+    path = tmp_path / "csa_levels.txt"
+    path.write_text("vpc 0.236\nvcas 0.489\nhz 0.472\n")
+    assert csa_op.levels(path) == {"vpc": 0.236, "vcas": 0.489, "hz": 0.472}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vpc 0.236\nvcas 0.489\n", "one 'hz'"),
+    ("vpc 0.236\nvpc 0.25\nvcas 0.489\nhz 0.472\n", "one 'vpc'"),
+    ("vpc 0.236\nvcas nan-ish\nhz 0.472\n", "unreadable"),
+    ("vpc 0.236\nvcas 0.489\nhz -0.472\n", "hz at"),
+])
+def test_missing_repeated_or_garbled_levels_fail(tmp_path, text, message):
+    path = tmp_path / "csa_levels.txt"
+    path.write_text(text)
+    with pytest.raises(csa_op.RunError, match=message):
+        csa_op.levels(path)
+
+
+def test_a_run_without_levels_fails(tmp_path):
+    with pytest.raises(csa_op.RunError, match="missing"):
+        csa_op.levels(tmp_path / "csa_levels.txt")
+
+
+def test_the_deck_echoes_the_levels():
+    found = csa_op.fingers(csa_op.subcircuit(SCHEMATIC, "csa"))
+    text = csa_op.deck("header.spice", "cells.spice", found)
+    for name in csa_op.LEVELS:
+        assert f'echo "{name} $&v(xfe.xcsa.{name})"' in text
