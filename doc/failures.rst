@@ -89,6 +89,23 @@ The fold node held against vss took the supply step
    first cut. RY in rppd left 6 to 24 mV/V over the corners, because the current it cancels grows at
    fast_hot, so it is rhigh: 9, 5 and 12 mV/V.
 
+Cascodes in triode at ff, 85 C and 1.08 V
+   Both cascode gates stood on the drop of the string current over RC, 22 kOhm of rhigh. That current is
+   a copy of ib, which the bias cell sets with rppd, so the drop followed the rhigh/rppd sheet ratio. The
+   ratio is about 17% low at bcs, and the gates moved by about 30 mV between bcs and typical passives. At
+   ff, 85 C and 1.08 V the csa_op bench on the extracted core then left MP4 12.4 mV with bcs passives and
+   MN4 16.0 mV with typical ones, and with bcs passives MP2 and MP4 had about 50 mV of room between them,
+   so no level of vpc could give both 20 mV. Fix: RC is 12.0 kOhm of rppd (RC1) and 12.0 kOhm of rhigh
+   (RC2), which halves the gates' movement with the sheet corners, MP3 and MP4 are 40/0.5 um for about 25
+   mV more room at 1.08 V, and MN7 (14/0.3 um) sets vcas about 0.24 V above vpc. That crossing now keeps
+   27.8 mV with bcs passives and 24.1 mV with typical ones.
+
+The first split of RC starved MP4 at -40 C
+   Half of the drop is now PTAT, so vpc falls in the cold. With RC1 and RC2 at 11.3 kOhm each and MN7 at
+   11/0.3 um, MP4 kept 17.7 mV at ss, -40 C and 1.08 V with typical passives, where the rhigh string had
+   left it 37 mV. Fix: RC1 and RC2 at 12.0 kOhm lift vpc by 14 mV, and MN7 at 14/0.3 um holds vcas where
+   it was. MP4 keeps 26.4 mV there.
+
 Bias
 ----
 
