@@ -177,26 +177,31 @@ foreach x [concat 6.38 42.26 [at 7.76 $p 0 24]] {
 }
 
 # ---------------------------------------------------------------------------
-# MC1, the input cascode, and its replica MN7 beside it; both stand apart from their vss dummies
+# MC1, the input cascode, and the bias diode MN7 beside it; both stand apart from their vss dummies
 
 set p 0.68
 dev MC1 nmos 10 0.3 10 18.0 21.6 top ;# 100/0.3 um
 dummy MC1_DL nmos 10 0.3 16.62 21.6 bottom
 dummy MC1_DR nmos 10 0.3 25.5 21.6 bottom
-dev MN7 nmos 7 0.3 2 29.0 21.6 top ;# 14/0.3 um, sets vcas above vpc
-dummy MN7_DL nmos 7 0.3 27.62 21.6 bottom
-dummy MN7_DR nmos 7 0.3 31.06 21.6 bottom
-foreach x0 {16.62 25.5 27.62 31.06} {
+foreach x0 {16.62 25.5} {
     rect m1 [expr {$x0 - 0.15}] 18.9 [expr {$x0 + $p + 0.15}] 21.46
 }
 # nd on the sources, fd on the drains, the fd strap running east to its trunk
 strap 8.9 21.7 26.5 26.4 [at 18.0 $p 0 10]
 strap 16.5 26.9 41.0 31.5 [at 18.0 $p 1 9]
 
-# MN7 diode, vcr on its middle drain and ncr on its sources
-diode 29.68 21.6 7 top
+set p 0.51
+dev MN7 nmos 6 0.13 1 29.68 21.6 top ;# 6/0.13 um, vcas rides on its Vgs
+dummy MN7_DL nmos 6 0.13 28.47 21.6 bottom
+dummy MN7_DR nmos 6 0.13 30.89 21.6 bottom
+foreach x0 {28.47 30.89} {
+    rect m1 [expr {$x0 - 0.15}] 18.9 [expr {$x0 + $p + 0.15}] 21.46
+}
+
+# MN7 diode, vcr on its west contact and ncr on its east one
+diode 29.68 21.6 6 top
 strap 27.7 24.3 30.0 26.5 29.68
-strap 28.8 21.7 31.2 23.8 {29.0 30.36}
+strap 28.8 21.7 31.2 23.8 30.19
 
 # ---------------------------------------------------------------------------
 # The NMOS mirror MN1 MN2 as A BB A in 2.5 um fingers, with dummies apart on vss. The gate bars run
@@ -409,16 +414,13 @@ foreach y {33.4 43.4} { via 3 $x_vcr $y }
 rect m4 30.3 22.35 31.1 34.9
 foreach y {22.75 34.5} { via 3 30.7 $y }
 
-# RC1 from the ncr line down to RC2, RC2 on to the tie, east of the mirror where there is room
-set rc1 [magic::gencell_makecell sg13g2::rppd w 0.5 l 23.3 bar 0 guard 0] ;# 12.0 kOhm
-set rc2 [magic::gencell_makecell sg13g2::rhigh w 0.5 l 3.6 bar 0 guard 0] ;# 12.0 kOhm
-place $rc1 RC1 76.0 19.53
-place $rc2 RC2 78.5 5.6
+# RC from the ncr line down to the tie, east of the mirror where there is room
+set rc [magic::gencell_makecell sg13g2::rppd w 0.5 l 22.6 bar 0 guard 0] ;# 11.7 kOhm
+place $rc RC 76.0 19.88
 rect m2 75.8 31.2 76.2 34.7
 via 2 76.0 34.5
-rect m2 75.8 7.44 78.7 7.84
-rect m2 78.3 0.9 78.7 3.76
-via 1 78.5 1.1
+rect m2 75.8 0.9 76.2 8.5
+via 1 76.0 1.1
 
 # the bias lines under the well, vcas to the MC1 gates
 rect m3 21.0 32.0 140.0 32.6
@@ -531,8 +533,8 @@ stack $x_pbstack 50.42 1 3
 rect m3 $x_pbstack 50.12 $end(5) 50.72
 via 3 $end(5) 50.42
 
-# vcr, vcas and ncr down to their lines; vpc over to the cascode gates
-foreach {i y} {6 33.4 15 32.3 16 34.5} {
+# vcr and vcas down to their lines; vpc over to the cascode gates
+foreach {i y} {6 33.4 15 32.3} {
     rect m4 [expr {$end($i) - 0.4}] [expr {$y - 0.4}] [expr {$end($i) + 0.4}] $leg($i)
     via 3 $end($i) $y
 }
@@ -540,6 +542,42 @@ rect m4 [expr {$end(25) - 0.4}] 62.0 [expr {$end(25) + 0.4}] $leg(25)
 stack 45.3 62.42 1 3
 rect m3 45.3 62.12 $end(25) 62.72
 via 3 $end(25) 62.42
+
+# ---------------------------------------------------------------------------
+# RD, the divider across MN7: seven rhigh legs running north-south under CP and CV. ncr enters at the
+# foot of leg 0, rd[2] leaves at the foot between legs 1 and 2 for RP, and vcr at the head of leg 6.
+
+set length_rd 61.7
+set rd [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length_rd nx 7 bar 0 guard 0] ;# 168 kOhm a leg
+set x_rd 158.0
+set y_rd 68.1
+place $rd RD $x_rd $y_rd
+set foot [expr {$y_rd - $length_rd / 2 - 0.24}]
+set head [expr {$y_rd + $length_rd / 2 + 0.24}]
+for {set k 0} {$k <= 6} {incr k} {
+    set rdleg($k) [expr {$x_rd + ($k - 3) * 0.98}]
+}
+for {set k 0} {$k < 6} {incr k} {
+    set y [expr {$k % 2 ? $foot : $head}]
+    rect m2 [expr {$rdleg($k) - 0.185}] [expr {$y - 0.18}] [expr {$rdleg([expr {$k + 1}]) + 0.185}] [expr {$y + 0.18}]
+}
+
+# ncr and vcr from their lines, which run on east to here
+rect m3 142.8 34.2 [expr {$rdleg(0) + 0.2}] 34.8
+rect m2 [expr {$rdleg(0) - 0.2}] 34.3 [expr {$rdleg(0) + 0.2}] $foot
+via 2 $rdleg(0) 34.5
+rect m3 141.4 33.1 [expr {$rdleg(6) + 0.2}] 33.7
+stack $rdleg(6) $head 2 4
+rect m4 [expr {$rdleg(6) - 0.4}] 33.0 [expr {$rdleg(6) + 0.4}] [expr {$head + 0.2}]
+via 3 $rdleg(6) 33.4
+
+# rd[2] west to RP's start
+set x_tap [expr {($rdleg(1) + $rdleg(2)) / 2}]
+stack $x_tap $foot 2 3
+rect m2 [expr {$rdleg(1) - 0.185}] [expr {$foot - 0.2}] [expr {$rdleg(2) + 0.185}] [expr {$foot + 0.2}]
+rect m3 $end(16) [expr {$foot - 0.3}] [expr {$x_tap + 0.2}] [expr {$foot + 0.3}]
+rect m4 [expr {$end(16) - 0.4}] [expr {$foot - 0.4}] [expr {$end(16) + 0.4}] $leg(16)
+via 3 $end(16) $foot
 
 # ---------------------------------------------------------------------------
 # hz on to RZ, out to the port, MP5 and CC

@@ -113,7 +113,7 @@ C {lab_pin.sym} 20 3070 0 0 {name=l59 lab=nz}
 C {lab_pin.sym} 20 3130 0 0 {name=l60 lab=out}
 T {1.3 pF Miller capacitor, 18 MHz loop crossing with the sensor} 50 3090 0 0 0.2 0.2 {}
 T {bias from ib} 1460 -420 0 0 0.3 0.3 {}
-T {One string: MP6 copies the ib diode into MN7, RC1 and RC2. Every gate line that feeds the signal path is filtered.
+T {One string: MP6 copies the ib diode into MN7 and RC, with the divider RD across MN7. Every gate line that feeds the signal path is filtered.
 pb follows VDD through CF, and vpc follows VDD above 8 kHz through CP, so that the fold node and the MP1
 drain move with a supply step while both levels hold their DC against vss.} 1460 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MP0 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -128,12 +128,12 @@ C {lab_pin.sym} 1480 -100 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 1520 -70 0 1 {name=l67 lab=vcr}
 C {lab_pin.sym} 1520 -100 0 1 {name=l68 lab=vdd}
 T {one unit: the bias string} 1640 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN7 l=0.3u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l69 lab=vcr}
 C {lab_pin.sym} 1480 100 0 0 {name=l70 lab=vcr}
 C {lab_pin.sym} 1520 130 0 1 {name=l71 lab=ncr}
 C {lab_pin.sym} 1520 100 0 1 {name=l72 lab=vss}
-T {14/0.3 um: its Vgs sets vcas above vpc, between the MN2 and MN4 limits at ff, 85 C} 1640 90 0 0 0.2 0.2 {}
+T {6/0.13 um, the length of M5: its Vgs follows hz over process and temperature, and vcas rides on it} 1640 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1520 400 0 0 {name=RS0 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1520 430 0 0 {name=l74 lab=sp0}
@@ -142,10 +142,10 @@ C {sg13g2_pr/rppd.sym} 1520 560 0 0 {name=RS6 w=0.5e-6 l=19.2e-6 model=rppd body
 C {lab_pin.sym} 1520 530 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1520 590 0 0 {name=l76 lab=sp6}
 T {as RS0} 1550 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 720 0 0 {name=RC1 w=0.5e-6 l=23.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 720 0 0 {name=RC w=0.5e-6 l=22.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 690 0 0 {name=l77 lab=ncr}
-C {lab_pin.sym} 1520 750 0 0 {name=l78 lab=nrc}
-T {12.0 kOhm rppd: its drop follows the bias cell's rppd, not the sheet corners of rhigh} 1550 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 750 0 0 {name=l78 lab=vss}
+T {11.7 kOhm rppd, as the bias cell resistor: ncr is a fixed multiple of its PTAT drop at every sheet corner} 1550 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1520 880 0 0 {name=RF[5:0] w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 850 0 0 {name=l79 lab=ib,rf[5:1]}
 C {lab_pin.sym} 1520 910 0 0 {name=l80 lab=rf[5:1],pb}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1520 1010 0 0 {name=l81 lab=vcr,rv[9:1]}
 C {lab_pin.sym} 1520 1070 0 0 {name=l82 lab=rv[9:1],vcas}
 T {10 rhigh legs, 4 MOhm: keeps the string noise off MC1} 1550 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1520 1200 0 0 {name=RP[9:0] w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1520 1170 0 0 {name=l83 lab=ncr,rp[9:1]}
+C {lab_pin.sym} 1520 1170 0 0 {name=l83 lab=rd[2],rp[9:1]}
 C {lab_pin.sym} 1520 1230 0 0 {name=l84 lab=rp[9:1],vpc}
 T {10 rhigh legs, 4 MOhm: vpc follows VDD through CP above 8 kHz} 1550 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 1360 0 0 {name=CF model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
@@ -170,7 +170,7 @@ C {sg13g2_pr/cap_cmim.sym} 1520 1680 0 0 {name=CP model=cap_cmim w=57.7e-6 l=57.
 C {lab_pin.sym} 1520 1650 0 0 {name=l89 lab=vpc}
 C {lab_pin.sym} 1520 1710 0 0 {name=l90 lab=vdd}
 T {5 pF: the CSA share of the supply ripple 12 mV/V at 300 kHz instead of 70} 1550 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1520 1840 0 0 {name=RC2 w=0.5e-6 l=3.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1520 1810 0 0 {name=l91 lab=nrc}
-C {lab_pin.sym} 1520 1870 0 0 {name=l92 lab=vss}
-T {12.0 kOhm rhigh: its negative TC meets the PTAT current, so vpc stays at 0.20 to 0.26 V} 1550 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1520 1840 0 0 {name=RD[6:0] w=0.5e-6 l=61.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 1810 0 0 {name=l91 lab=vcr,rd[6:1]}
+C {lab_pin.sym} 1520 1870 0 0 {name=l92 lab=rd[6:1],ncr}
+T {7 rhigh legs, 1.2 MOhm across MN7: rd[2] stands 2/7 of its Vgs above ncr and feeds RP, a ratio no sheet corner moves} 1550 1830 0 0 0.2 0.2 {}
