@@ -106,6 +106,19 @@ The first split of RC starved MP4 at -40 C
    left it 37 mV. Fix: RC1 and RC2 at 12.0 kOhm lift vpc by 14 mV, and MN7 at 14/0.3 um holds vcas where
    it was. MP4 keeps 26.4 mV there.
 
+Four crossings of transistor and passive corners left the cascodes short
+   With RC split into 12.0 kOhm of rppd and 12.0 kOhm of rhigh, the corners held, but the csa_op bench on
+   the extracted core at the crossings of ss, -40 C and ff, 85 C with each supply end and each passive
+   corner left MP4 11.3 mV at ss, -40 C and 1.08 V with bcs passives. MN4 kept 16.3 mV at ff, 85 C and
+   1.32 V with typical passives, 8.5 mV at 1.08 V with wcs passives (M5 19.4 mV) and -1.8 mV, in triode,
+   at 1.32 V with wcs passives. RC2's half of the drop still followed the rhigh/rppd sheet ratio, so vpc
+   fell with bcs passives in the cold and vcas rose with wcs passives in the heat, while hz, which sets
+   the window for both, follows M5's Vgs and no passive. Fix: RC is 11.7 kOhm of rppd alone, so ncr is a
+   fixed multiple of the bias cell's drop. MN7 is 6/0.13 um, the length of M5, so vcas follows hz, and
+   vpc comes from a divider of seven rhigh legs across MN7, two legs above ncr, a ratio that no sheet
+   corner moves. Every crossing now keeps 21.1 mV or more (M5 at ff, 85 C and 1.08 V with wcs passives)
+   and MP2, MP4, MN2 and MN4 keep 30.8 mV or more. ENC rose by 0.2 to 0.3 e-.
+
 Bias
 ----
 
