@@ -12,8 +12,9 @@ C {iopin.sym} -440 -140 0 0 {name=p5 lab=ib_shp}
 C {iopin.sym} -440 -110 0 0 {name=p6 lab=ib_buf}
 C {opin.sym} -440 -80 0 0 {name=p7 lab=vrefs}
 T {beta multiplier} -40 -420 0 0 0.3 0.3 {}
-T {Weak inversion with K = 4, so Iref is about n Vt ln(4) / RC, 7.5 uA at tt and PTAT.
-M1 and every sink are cascoded because a long lv NMOS still gains 30% over 1 V of Vds.} -40 -390 0 0 0.2 0.2 {}
+T {Weak inversion with K = 4, so Iref is about n Vt ln(K) / RC, 6.9 uA at tt and PTAT.
+M1, M2 and every sink are cascoded because a long lv NMOS still gains 30% over 1 V of Vds.
+Without MC2 the reference moved by 40% per volt of VDD.} -40 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=8u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
@@ -39,15 +40,15 @@ C {lab_pin.sym} 420 -30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 -60 0 1 {name=l16 lab=vss}
 T {3 mirror units of 20/8 um: gm/Id 18, master for every sink} 540 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M2 l=8u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l17 lab=vbp}
+C {lab_pin.sym} 20 -90 0 1 {name=l17 lab=m2_drain}
 C {lab_pin.sym} -20 -60 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=degen}
 C {lab_pin.sym} 20 -60 0 1 {name=l20 lab=vss}
 T {K = 4, twelve units} 140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=30.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 10 0 0 {name=l21 lab=degen}
 C {lab_pin.sym} 20 70 0 0 {name=l22 lab=vss}
-T {9.1 kOhm sets Iref, 67 mV across it at tt} 50 30 0 0 0.2 0.2 {}
+T {7.9 kOhm sets Iref, 53 mV across it at tt} 50 30 0 0 0.2 0.2 {}
 T {cascode gate} 1010 -420 0 0 0.3 0.3 {}
 T {vcn sits one cascode Vgs above three rppd units,
 so every mirror bottom runs at Vds of about 0.15 V.} 1010 -390 0 0 0.2 0.2 {}
@@ -148,18 +149,6 @@ C {lab_pin.sym} 1480 420 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} 1520 450 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1520 420 0 1 {name=l82 lab=vss}
 T {2 units: 5 uA} 1640 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MCTOP l=8u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l83 lab=vtop}
-C {lab_pin.sym} 1980 300 0 0 {name=l84 lab=vcn}
-C {lab_pin.sym} 2020 330 0 1 {name=l85 lab=top_foot}
-C {lab_pin.sym} 2020 300 0 1 {name=l86 lab=vss}
-T {cascode, 2 x 40/8 um} 2140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 420 0 0 {name=MTOP l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 390 0 1 {name=l87 lab=top_foot}
-C {lab_pin.sym} 1980 420 0 0 {name=l88 lab=vbn}
-C {lab_pin.sym} 2020 450 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 2020 420 0 1 {name=l90 lab=vss}
-T {2 units: 5 uA into RB} 2140 410 0 0 0.2 0.2 {}
 T {vrefs replica} -40 640 0 0 0.3 0.3 {}
 T {csa_rep is the CSA input device at its current density. One rhigh leg and 5 rppd units stand for
 Rpz + Rd, RS stands for Rs, so the shaper baseline equals vtop for any Rs/(Rd + Rpz).
@@ -188,11 +177,6 @@ C {sg13g2_pr/rppd.sym} 600 1050 0 0 {name=RS[15:0] w=0.5e-6 l=38.4e-6 model=rppd
 C {lab_pin.sym} 600 1020 0 0 {name=l103 lab=tap,rs[15:1]}
 C {lab_pin.sym} 600 1080 0 0 {name=l104 lab=rs[15:1],vtop}
 T {Rs, Ns units} 630 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 810 0 0 {name=RB w=0.5e-6 l=10.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 780 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 1000 840 0 0 {name=l106 lab=vtop}
-T {31 kOhm: 0.2 V at 5.8 uA, its TC cancels the PTAT current} 1030 800 0 0 0.2 0.2 {}
-T {vrefs filter} 1360 640 0 0 0.3 0.3 {}
 T {The tap has about 200 kOhm of its own. The filter brings vrefs below
 10 nV/rtHz from 100 kHz at every corner.} 1360 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 810 0 0 {name=RF[31:0] w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -228,3 +212,47 @@ C {sg13g2_pr/cap_cpara.sym} 1750 1280 0 0 {name=CW6 model=cparasitic C=50f spice
 C {lab_pin.sym} 1750 1250 0 0 {name=l121 lab=imon}
 C {lab_pin.sym} 1750 1310 0 0 {name=l122 lab=vss}
 T {route to the pad ring} 1780 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MC2 l=8u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 1 {name=l123 lab=vbp}
+C {lab_pin.sym} -20 -180 0 0 {name=l124 lab=vcn}
+C {lab_pin.sym} 20 -150 0 1 {name=l125 lab=m2_drain}
+C {lab_pin.sym} 20 -180 0 1 {name=l126 lab=vss}
+T {cascode as MC1: holds the drain of M2 off VDD} 140 -190 0 0 0.2 0.2 {}
+T {baseline level} 2400 640 0 0 0.3 0.3 {}
+T {vtop is the shaper baseline. It is built up from vss, so it does not follow VDD. MRA is the buffer's
+follower at its current density and with its source near the pad level, so the pad rests at lvl.
+lvl is the Vgs of MRB, which falls with temperature, plus the PTAT current in RL (rising) and RT
+(flat, as the rhigh coefficient cancels the PTAT one). The mix holds the pad at 0.54 V within 5 mV.} 2400 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 800 0 0 {name=MTP l=8u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 770 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 2420 800 0 0 {name=l128 lab=vbp}
+C {lab_pin.sym} 2460 830 0 1 {name=l129 lab=vtop}
+C {lab_pin.sym} 2460 800 0 1 {name=l130 lab=vdd}
+T {two PMOS units, 5 uA less the replica chain's 0.6 uA} 2580 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 920 0 0 {name=MRA l=2u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 890 0 1 {name=l131 lab=vtop}
+C {lab_pin.sym} 2420 920 0 0 {name=l132 lab=vtop}
+C {lab_pin.sym} 2460 950 0 1 {name=l133 lab=lvl}
+C {lab_pin.sym} 2460 920 0 1 {name=l134 lab=vss}
+T {3 follower fingers of 10/2 um} 2580 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1040 0 0 {name=MRB l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 1010 0 1 {name=l135 lab=lvl}
+C {lab_pin.sym} 2420 1040 0 0 {name=l136 lab=lvl}
+C {lab_pin.sym} 2460 1070 0 1 {name=l137 lab=lvl_foot}
+C {lab_pin.sym} 2460 1040 0 1 {name=l138 lab=vss}
+T {0.27 V at tt, 0.32 V at slow_cold} 2580 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2460 1150 0 0 {name=RT w=2e-6 l=54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 1120 0 0 {name=l139 lab=lvl_foot}
+C {lab_pin.sym} 2460 1180 0 0 {name=l140 lab=rl}
+T {37 kOhm, wide against flicker} 2490 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2460 1270 0 0 {name=RL[1:0] w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 1240 0 0 {name=l141 lab=rl,rl[1]}
+C {lab_pin.sym} 2460 1300 0 0 {name=l142 lab=rl[1],vss}
+T {2 rppd units} 2490 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M1B l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l143 lab=vbn}
+C {lab_pin.sym} 380 60 0 0 {name=l144 lab=vbn}
+C {lab_pin.sym} 420 90 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 420 60 0 1 {name=l146 lab=vss}
+T {bleeder, 1/30 of M1: with vcn low the cascodes are off and vbn could rest high
+with no current, which releases the start-up. M1B pulls vbn down in that state.} 540 50 0 0 0.2 0.2 {}
