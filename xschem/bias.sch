@@ -125,30 +125,30 @@ C {lab_pin.sym} 480 420 0 0 {name=l64 lab=vbn}
 C {lab_pin.sym} 520 450 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 520 420 0 1 {name=l66 lab=vss}
 T {4 units: 10 uA} 640 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MCSHP l=8u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MCSHP l=8u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l67 lab=ib_shp}
 C {lab_pin.sym} 980 300 0 0 {name=l68 lab=vcn}
 C {lab_pin.sym} 1020 330 0 1 {name=l69 lab=shp_foot}
 C {lab_pin.sym} 1020 300 0 1 {name=l70 lab=vss}
-T {cascode, 2 x 40/8 um} 1140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MSHP l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, 40/8 um} 1140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MSHP l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 390 0 1 {name=l71 lab=shp_foot}
 C {lab_pin.sym} 980 420 0 0 {name=l72 lab=vbn}
 C {lab_pin.sym} 1020 450 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1020 420 0 1 {name=l74 lab=vss}
-T {2 units: 5 uA} 1140 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MCBUF l=8u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one unit: 2.2 uA} 1140 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MCBUF l=8u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l75 lab=ib_buf}
 C {lab_pin.sym} 1480 300 0 0 {name=l76 lab=vcn}
 C {lab_pin.sym} 1520 330 0 1 {name=l77 lab=buf_foot}
 C {lab_pin.sym} 1520 300 0 1 {name=l78 lab=vss}
-T {cascode, 2 x 40/8 um} 1640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MBUF l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, 40/8 um} 1640 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MBUF l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 390 0 1 {name=l79 lab=buf_foot}
 C {lab_pin.sym} 1480 420 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} 1520 450 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1520 420 0 1 {name=l82 lab=vss}
-T {2 units: 5 uA} 1640 410 0 0 0.2 0.2 {}
+T {one unit: 2.2 uA} 1640 410 0 0 0.2 0.2 {}
 T {vrefs replica} -40 640 0 0 0.3 0.3 {}
 T {csa_rep is the CSA input device at its current density. One rhigh leg and 5 rppd units stand for
 Rpz + Rd, RS stands for Rs, so the shaper baseline equals vtop for any Rs/(Rd + Rpz).

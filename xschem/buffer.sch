@@ -24,12 +24,12 @@ C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 20 -150 0 1 {name=l7 lab=nb}
 C {lab_pin.sym} 20 -180 0 1 {name=l8 lab=vdd}
 T {copy of MP1 into MN1} 140 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MN1 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MN1 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -60 0 1 {name=l12 lab=vss}
-T {20/4 um: unit of the sink, same L and finger width} 140 -70 0 0 0.2 0.2 {}
+T {10/4 um: unit of the sink, one ib, same L and finger width} 140 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 420 -180 0 0 {name=RB w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -210 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 420 -150 0 0 {name=l14 lab=nbf}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 920 120 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 880 150 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 920 180 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 920 150 0 1 {name=l24 lab=vss}
-T {200/2 um: weak inversion at 40 uA, gate 1.3 pF behind CF} 1040 140 0 0 0.2 0.2 {}
+T {200/2 um: weak inversion at 35 uA, gate 1.3 pF behind CF} 1040 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 350 0 0 {name=MN2 l=4u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 320 0 1 {name=l25 lab=out}
 C {lab_pin.sym} 880 350 0 0 {name=l26 lab=nbf}
 C {lab_pin.sym} 920 380 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 920 350 0 1 {name=l28 lab=vss}
-T {7 units of MN1: 40 uA in weak inversion, saturated above 0.1 V} 1040 340 0 0 0.2 0.2 {}
+T {14 units of MN1: 35 uA in weak inversion, saturated above 0.1 V} 1040 340 0 0 0.2 0.2 {}
 T {wire loads} -40 590 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 680 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 650 0 0 {name=l29 lab=in}

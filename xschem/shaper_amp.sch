@@ -40,18 +40,18 @@ C {sg13g2_pr/cap_cmim.sym} 420 -40 0 0 {name=CB model=cap_cmim w=36.5e-6 l=36.5e
 C {lab_pin.sym} 420 -70 0 0 {name=l15 lab=nbf}
 C {lab_pin.sym} 420 -10 0 0 {name=l16 lab=vss}
 T {2 pF to vss, the NMOS source rail} 450 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MN2 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MN2 l=2u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 880 -300 0 0 {name=l18 lab=nbf}
 C {lab_pin.sym} 920 -270 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 920 -300 0 1 {name=l20 lab=vss}
-T {8 units: 40 uA tail, 20 uA in each input} 1040 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=MN3 l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {13 units: 30 uA tail, 15 uA in each input} 1040 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=MN3 l=2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 880 -120 0 0 {name=l22 lab=nbf}
 C {lab_pin.sym} 920 -90 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 -120 0 1 {name=l24 lab=vss}
-T {7 units: 35 uA nominal, 44 uA with the output near VDD} 1040 -130 0 0 0.2 0.2 {}
+T {10 units: 22 uA nominal, 28 uA at the 0.78 V rest of the output} 1040 -130 0 0 0.2 0.2 {}
 T {first stage} -40 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MN4 l=2u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l25 lab=d1}
