@@ -51,7 +51,7 @@ C {lab_pin.sym} 920 -90 0 0 {name=l20 lab=vss}
 T {10 pF: kT/C of 20 uV at the gate} 950 -130 0 0 0.2 0.2 {}
 T {follower and sink} 860 90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MN3 l=2u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 120 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 920 120 0 1 {name=l21 lab=fd}
 C {lab_pin.sym} 880 150 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 920 180 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 920 150 0 1 {name=l24 lab=vss}
@@ -71,3 +71,22 @@ C {sg13g2_pr/cap_cpara.sym} 350 680 0 0 {name=CW2 model=cparasitic C=50f spicepr
 C {lab_pin.sym} 350 650 0 0 {name=l31 lab=out}
 C {lab_pin.sym} 350 710 0 0 {name=l32 lab=vss}
 T {route to the pad} 380 670 0 0 0.2 0.2 {}
+T {drain cascode} 1700 90 0 0 0.3 0.3 {}
+T {MN4 holds the follower's drain one Vgs below cg, and cg is VDD through a 130 us filter,
+so a supply step reaches the drain only slowly. Tied to VDD, the drain moved the pad by
+21 mV per volt of VDD (the follower's gm ro is only about 40). The follower keeps 0.2 V
+of Vds at slow_cold.} 1700 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 250 0 0 {name=MN4 l=2u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 220 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1720 250 0 0 {name=l34 lab=cg}
+C {lab_pin.sym} 1760 280 0 1 {name=l35 lab=fd}
+C {lab_pin.sym} 1760 250 0 1 {name=l36 lab=vss}
+T {200/2 um as the follower: Vgs 0.3 V at tt, 0.35 V at slow_cold} 1880 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1760 380 0 0 {name=RG[31:0] w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 350 0 0 {name=l37 lab=vdd,rg[31:1]}
+C {lab_pin.sym} 1760 410 0 0 {name=l38 lab=rg[31:1],cg}
+T {32 rhigh legs, 12.8 MOhm: the gate leakage of MN4 drops 1 mV} 1790 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1760 500 0 0 {name=CG model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1760 470 0 0 {name=l39 lab=cg}
+C {lab_pin.sym} 1760 530 0 0 {name=l40 lab=vss}
+T {10 pF} 1790 490 0 0 0.2 0.2 {}
