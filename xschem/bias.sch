@@ -12,16 +12,15 @@ C {iopin.sym} -440 -140 0 0 {name=p5 lab=ib_shp}
 C {iopin.sym} -440 -110 0 0 {name=p6 lab=ib_buf}
 C {opin.sym} -440 -80 0 0 {name=p7 lab=vrefs}
 T {beta multiplier} -40 -420 0 0 0.3 0.3 {}
-T {Weak inversion with K = 4, so Iref is about n Vt ln(K) / RC, 6.9 uA at tt and PTAT.
-M1, M2 and every sink are cascoded because a long lv NMOS still gains 30% over 1 V of Vds.
-Without MC2 the reference moved by 40% per volt of VDD.} -40 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=8u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Weak inversion with K = 4, so Iref is about n Vt ln(K) / RC, 6.6 uA at tt and PTAT. M1, M2 and every
+sink are cascoded because a long lv NMOS gains 30% over 1 V of Vds (40% per volt of VDD in Iref without MC2).} -40 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=16u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vbp}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {3 PMOS units of 20/8 um: large area for low reference flicker} 140 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M4 l=8u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 PMOS units of 40/16 um: large area, as the reference's flicker moves the baseline through vtop} 140 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M4 l=16u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=vbn}
@@ -52,12 +51,12 @@ T {7.9 kOhm sets Iref, 53 mV across it at tt} 50 30 0 0 0.2 0.2 {}
 T {cascode gate} 1010 -420 0 0 0.3 0.3 {}
 T {vcn sits one cascode Vgs above three rppd units,
 so every mirror bottom runs at Vds of about 0.15 V.} 1010 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -300 0 0 {name=M6 l=8u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -300 0 0 {name=M6 l=16u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 -330 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1030 -300 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 1070 -270 0 1 {name=l25 lab=vcn}
 C {lab_pin.sym} 1070 -300 0 1 {name=l26 lab=vdd}
-T {one PMOS unit, 2.5 uA} 1190 -310 0 0 0.2 0.2 {}
+T {one PMOS unit, 2.2 uA} 1190 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -180 0 0 {name=MCV l=8u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -210 0 1 {name=l27 lab=vcn}
 C {lab_pin.sym} 1030 -180 0 0 {name=l28 lab=vcn}
@@ -153,12 +152,12 @@ T {vrefs replica} -40 640 0 0 0.3 0.3 {}
 T {csa_rep is the CSA input device at its current density. One rhigh leg and 5 rppd units stand for
 Rpz + Rd, RS stands for Rs, so the shaper baseline equals vtop for any Rs/(Rd + Rpz).
 Ns is the width of RS (now 16) and of the two chain labels beside it.} -40 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MAP l=8u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MAP l=16u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l92 lab=vbp}
 C {lab_pin.sym} 20 810 0 1 {name=l93 lab=csa_rep}
 C {lab_pin.sym} 20 780 0 1 {name=l94 lab=vdd}
-T {two PMOS units, 5 uA} 140 770 0 0 0.2 0.2 {}
+T {two PMOS units, 4.4 uA} 140 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=MA l=1u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l95 lab=csa_rep}
 C {lab_pin.sym} -20 920 0 0 {name=l96 lab=csa_rep}
@@ -223,12 +222,12 @@ T {vtop is the shaper baseline. It is built up from vss, so it does not follow V
 follower at its current density and with its source near the pad level, so the pad rests at lvl.
 lvl is the Vgs of MRB, which falls with temperature, plus the PTAT current in RL (rising) and RT
 (flat, as the rhigh coefficient cancels the PTAT one). The mix holds the pad at 0.54 V within 5 mV.} 2400 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 800 0 0 {name=MTP l=8u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 800 0 0 {name=MTP l=16u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 770 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 2420 800 0 0 {name=l128 lab=vbp}
 C {lab_pin.sym} 2460 830 0 1 {name=l129 lab=vtop}
 C {lab_pin.sym} 2460 800 0 1 {name=l130 lab=vdd}
-T {two PMOS units, 5 uA less the replica chain's 0.6 uA} 2580 790 0 0 0.2 0.2 {}
+T {two PMOS units, 4.4 uA less the replica chain's 0.6 uA} 2580 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 920 0 0 {name=MRA l=2u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 890 0 1 {name=l131 lab=vtop}
 C {lab_pin.sym} 2420 920 0 0 {name=l132 lab=vtop}
