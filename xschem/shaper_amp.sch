@@ -11,15 +11,16 @@ C {ipin.sym} -440 -170 0 0 {name=p4 lab=inn}
 C {opin.sym} -440 -140 0 0 {name=p5 lab=out}
 C {iopin.sym} -440 -110 0 0 {name=p6 lab=ib}
 T {bias from ib} -40 -450 0 0 0.3 0.3 {}
-T {Every NMOS current is a multiple of the 4/2 um unit MN1. We filter the gate line nbf
-(corner near 80 kHz), so the noise of the ib sink and of MP1, MP2 and MN1 stays out of
-the tail and the output sink. Through the output sink it would reach the pad above 1 MHz.} -40 -420 0 0 0.2 0.2 {}
+T {Every NMOS current is a multiple of the 4/2 um unit MN1, and the output load is a multiple of
+the 4/2 um fingers of MP1. Both gate lines are filtered (corners near 80 kHz), so the noise of the
+ib chain stays out of the tail and the output stage. The PMOS line's capacitor goes to VDD, so the
+load's gate follows a supply step and its current does not move.} -40 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {8/2 um: takes ib, its Vsg leaves the bias sink room} 140 -310 0 0 0.2 0.2 {}
+T {8/2 um: takes ib (one reference unit), its Vsg leaves the bias sink room} 140 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=MP2 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=ib}
@@ -40,64 +41,124 @@ C {sg13g2_pr/cap_cmim.sym} 420 -40 0 0 {name=CB model=cap_cmim w=36.5e-6 l=36.5e
 C {lab_pin.sym} 420 -70 0 0 {name=l15 lab=nbf}
 C {lab_pin.sym} 420 -10 0 0 {name=l16 lab=vss}
 T {2 pF to vss, the NMOS source rail} 450 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MN2 l=2u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -330 0 1 {name=l17 lab=tail}
-C {lab_pin.sym} 880 -300 0 0 {name=l18 lab=nbf}
-C {lab_pin.sym} 920 -270 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 920 -300 0 1 {name=l20 lab=vss}
-T {13 units: 30 uA tail, 15 uA in each input} 1040 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=MN3 l=2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -150 0 1 {name=l21 lab=out}
-C {lab_pin.sym} 880 -120 0 0 {name=l22 lab=nbf}
-C {lab_pin.sym} 920 -90 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 920 -120 0 1 {name=l24 lab=vss}
-T {10 units: 22 uA nominal, 28 uA at the 0.78 V rest of the output} 1040 -130 0 0 0.2 0.2 {}
-T {first stage} -40 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MN4 l=2u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 510 0 1 {name=l25 lab=d1}
-C {lab_pin.sym} -20 540 0 0 {name=l26 lab=inn}
-C {lab_pin.sym} 20 570 0 1 {name=l27 lab=tail}
-C {lab_pin.sym} 20 540 0 1 {name=l28 lab=vss}
-T {192/2 um in 8 um fingers: gm/Id about 26 at 20 uA} 140 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 540 0 0 {name=MN5 l=2u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 510 0 1 {name=l29 lab=n1}
-C {lab_pin.sym} 680 540 0 0 {name=l30 lab=inp}
-C {lab_pin.sym} 720 570 0 1 {name=l31 lab=tail}
-C {lab_pin.sym} 720 540 0 1 {name=l32 lab=vss}
-T {matched to MN4, common centroid} 840 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MP3 l=4u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 360 0 0 {name=l34 lab=d1}
-C {lab_pin.sym} 20 390 0 1 {name=l35 lab=d1}
-C {lab_pin.sym} 20 360 0 1 {name=l36 lab=vdd}
-T {50/4 um: gm/Id 9, a third of the input's gm} 140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 360 0 0 {name=MP4 l=4u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 330 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 680 360 0 0 {name=l38 lab=d1}
-C {lab_pin.sym} 720 390 0 1 {name=l39 lab=n1}
-C {lab_pin.sym} 720 360 0 1 {name=l40 lab=vdd}
-T {matched to MP3} 840 350 0 0 0.2 0.2 {}
-T {second stage and compensation} 1460 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 360 0 0 {name=MP5 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 330 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1480 360 0 0 {name=l42 lab=n1}
-C {lab_pin.sym} 1520 390 0 1 {name=l43 lab=out}
-C {lab_pin.sym} 1520 360 0 1 {name=l44 lab=vdd}
-T {40/1 um: gm 0.46 mS puts the second pole near 30 MHz} 1640 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 520 0 0 {name=RZ w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1520 490 0 0 {name=l45 lab=n1}
-C {lab_pin.sym} 1520 550 0 0 {name=l46 lab=nz}
-T {2.6 kOhm, a little above 1/gm of MP5: left-half-plane zero near 60 MHz} 1550 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1520 660 0 0 {name=CC model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 0 {name=l47 lab=nz}
-C {lab_pin.sym} 1520 690 0 0 {name=l48 lab=out}
-T {5.4 pF: unity gain near 9 MHz} 1550 650 0 0 0.2 0.2 {}
-T {wire loads} -40 840 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 930 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 900 0 0 {name=l49 lab=inn}
-C {lab_pin.sym} 0 960 0 0 {name=l50 lab=vss}
-T {summing node route} 30 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 350 930 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 350 900 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 350 960 0 0 {name=l52 lab=vss}
-T {route to the buffer and Cs} 380 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 420 100 0 0 {name=RP[1:0] w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 70 0 0 {name=l17 lab=ib,rp}
+C {lab_pin.sym} 420 130 0 0 {name=l18 lab=rp,pbf}
+T {2 rhigh legs, 0.8 MOhm} 450 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 240 0 0 {name=CP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 210 0 0 {name=l19 lab=pbf}
+C {lab_pin.sym} 420 270 0 0 {name=l20 lab=vdd}
+T {2 pF to VDD, the PMOS source rail} 450 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MN2 l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l21 lab=tail}
+C {lab_pin.sym} 880 -300 0 0 {name=l22 lab=nbf}
+C {lab_pin.sym} 920 -270 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 920 -300 0 1 {name=l24 lab=vss}
+T {7 units: 17 uA tail, 8 uA in each input} 1040 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPL l=2u w=104u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -150 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 880 -120 0 0 {name=l26 lab=pbf}
+C {lab_pin.sym} 920 -90 0 1 {name=l27 lab=out}
+C {lab_pin.sym} 920 -120 0 1 {name=l28 lab=vdd}
+T {13 units of MP1: 28 uA output load} 1040 -130 0 0 0.2 0.2 {}
+T {first stage: symmetric OTA} -40 420 0 0 0.3 0.3 {}
+T {Each input current is mirrored up and, for the inp side, down again, so the first stage
+delivers the difference at n1, one Vgs of MN8 above vss. The driver's gate and the Miller
+capacitor are therefore referred to vss. With a PMOS driver on a PMOS mirror, CC held the
+driver's gate while VDD stepped, and the pad took a 1.2 mV spike from a 10 mV step.} -40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN4 l=2u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l29 lab=d1}
+C {lab_pin.sym} -20 880 0 0 {name=l30 lab=inn}
+C {lab_pin.sym} 20 910 0 1 {name=l31 lab=tail}
+C {lab_pin.sym} 20 880 0 1 {name=l32 lab=vss}
+T {192/2 um in 8 um fingers: gm/Id 29 at 8 uA} 140 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MN5 l=2u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 850 0 1 {name=l33 lab=d2}
+C {lab_pin.sym} 680 880 0 0 {name=l34 lab=inp}
+C {lab_pin.sym} 720 910 0 1 {name=l35 lab=tail}
+C {lab_pin.sym} 720 880 0 1 {name=l36 lab=vss}
+T {matched to MN4, common centroid} 840 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MP3 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l37 lab=s3}
+C {lab_pin.sym} -20 700 0 0 {name=l38 lab=d1}
+C {lab_pin.sym} 20 730 0 1 {name=l39 lab=d1}
+C {lab_pin.sym} 20 700 0 1 {name=l40 lab=vdd}
+T {16/2 um, gm/Id 11, small so that the d1 pole stays high} 140 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 700 0 0 {name=MP4 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 670 0 1 {name=l41 lab=s4}
+C {lab_pin.sym} 680 700 0 0 {name=l42 lab=d2}
+C {lab_pin.sym} 720 730 0 1 {name=l43 lab=d2}
+C {lab_pin.sym} 720 700 0 1 {name=l44 lab=vdd}
+T {matched to MP3} 840 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MP6 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 1 {name=l45 lab=s6}
+C {lab_pin.sym} 1380 700 0 0 {name=l46 lab=d2}
+C {lab_pin.sym} 1420 730 0 1 {name=l47 lab=m}
+C {lab_pin.sym} 1420 700 0 1 {name=l48 lab=vdd}
+T {copy of MP4} 1540 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 700 0 0 {name=MP7 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 670 0 1 {name=l49 lab=s7}
+C {lab_pin.sym} 2080 700 0 0 {name=l50 lab=d1}
+C {lab_pin.sym} 2120 730 0 1 {name=l51 lab=n1}
+C {lab_pin.sym} 2120 700 0 1 {name=l52 lab=vdd}
+T {copy of MP3} 2240 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 580 0 0 {name=RS3 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 550 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 20 610 0 0 {name=l54 lab=s3}
+T {5.2 kOhm: 45 mV of degeneration quarters the mirror's noise and leaves the inputs 0.11 V of Vds at slow_cold} 50 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 580 0 0 {name=RS4 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 550 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 720 610 0 0 {name=l56 lab=s4}
+T {5.2 kOhm} 750 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 580 0 0 {name=RS6 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 550 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1420 610 0 0 {name=l58 lab=s6}
+T {5.2 kOhm} 1450 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 580 0 0 {name=RS7 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 550 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 2120 610 0 0 {name=l60 lab=s7}
+T {5.2 kOhm} 2150 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 880 0 0 {name=MN6 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 850 0 1 {name=l61 lab=m}
+C {lab_pin.sym} 1380 880 0 0 {name=l62 lab=m}
+C {lab_pin.sym} 1420 910 0 1 {name=l63 lab=t6}
+C {lab_pin.sym} 1420 880 0 1 {name=l64 lab=vss}
+T {8/2 um, small so that the mirror pole stays above 20 MHz} 1540 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 880 0 0 {name=MN7 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 850 0 1 {name=l65 lab=n1}
+C {lab_pin.sym} 2080 880 0 0 {name=l66 lab=m}
+C {lab_pin.sym} 2120 910 0 1 {name=l67 lab=t7}
+C {lab_pin.sym} 2120 880 0 1 {name=l68 lab=vss}
+T {matched to MN6} 2240 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 1000 0 0 {name=RT6 w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 970 0 0 {name=l69 lab=t6}
+C {lab_pin.sym} 1420 1030 0 0 {name=l70 lab=vss}
+T {10 kOhm: 85 mV of degeneration, noise power down tenfold} 1450 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 1000 0 0 {name=RT7 w=1e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 970 0 0 {name=l71 lab=t7}
+C {lab_pin.sym} 2120 1030 0 0 {name=l72 lab=vss}
+T {10 kOhm} 2150 990 0 0 0.2 0.2 {}
+T {second stage and compensation} 2900 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 880 0 0 {name=MN8 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 850 0 1 {name=l73 lab=out}
+C {lab_pin.sym} 2920 880 0 0 {name=l74 lab=n1}
+C {lab_pin.sym} 2960 910 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 2960 880 0 1 {name=l76 lab=vss}
+T {20/1 um: gm 0.46 mS at 28 uA, its Vgs near that of MN6} 3080 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2960 580 0 0 {name=RZ w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2960 550 0 0 {name=l77 lab=n1}
+C {lab_pin.sym} 2960 610 0 0 {name=l78 lab=nz}
+T {2.1 kOhm, near 1/gm of MN8: takes out the right-half-plane zero} 2990 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2960 720 0 0 {name=CC model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2960 690 0 0 {name=l79 lab=nz}
+C {lab_pin.sym} 2960 750 0 0 {name=l80 lab=out}
+T {2.8 pF: unity loop gain near 6.5 MHz in the channel} 2990 710 0 0 0.2 0.2 {}
+T {wire loads} -40 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1290 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1260 0 0 {name=l81 lab=inn}
+C {lab_pin.sym} 0 1320 0 0 {name=l82 lab=vss}
+T {summing node route} 30 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 350 1290 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 350 1260 0 0 {name=l83 lab=out}
+C {lab_pin.sym} 350 1320 0 0 {name=l84 lab=vss}
+T {route to the buffer and Cs} 380 1280 0 0 0.2 0.2 {}
