@@ -1,4 +1,4 @@
-lufen-charge supply: pad response to a 10 mV supply step, pad over VDD from 100 kHz to 1 MHz, and at DC
+lufen-charge supply: pad response to a 10 mV supply step, pad over VDD from 1 kHz to 10 MHz, and at DC
 .include spice/frontend.spice
 .include spice/shaper.spice
 
@@ -32,8 +32,8 @@ echo "t_event $&t_event" >> bench.txt
 echo "t_step $&t_step" >> bench.txt
 echo "step $&step" >> bench.txt
 
-* pad over VDD
-ac dec 20 100k 1meg
+* pad over VDD, wider than the 100 kHz to 1 MHz figure for the rejection curve
+ac dec 20 1k 10meg
 wrdata supply_ac.txt v(out)
 destroy
 

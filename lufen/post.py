@@ -392,17 +392,38 @@ def startup_figures(folder):
     }
 
 
+# band of the pad-over-VDD figure; the ac run itself spans more for the rejection curve
+SUPPLY_BAND = (1e5, 1e6)
+
+
+def _supply_gain(folder, values):
+    """Pad gain of the steady-supply event, in V/C."""
+    charge, t_event = one(values, "charge"), one(values, "t_event")
+    table = read_table(folder / "supply_pulse.txt")
+    pad = measure.pulse(column(table, "time"), column(table, "v(out)"), t_event, -1)
+    return pad.amplitude / charge
+
+
+def _electrons_per_mv(ratio, gain):
+    return ratio * 1e-3 / gain / measure.ELECTRON_CHARGE
+
+
+def supply_rejection(folder):
+    """Pad response to VDD against frequency as charge per mV of supply: (frequency, electrons per mV)."""
+    values = read_values(folder / "bench.txt")
+    check_bias(values)
+    gain = _supply_gain(folder, values)
+    table = read_table(folder / "supply_ac.txt")
+    return np.real(column(table, "frequency")), _electrons_per_mv(np.abs(column(table, "v(out)")), gain)
+
+
 def supply_figures(folder):
     values = read_values(folder / "bench.txt")
     check_bias(values)
-    charge, t_event, t_step = one(values, "charge"), one(values, "t_event"), one(values, "t_step")
-    step = one(values, "step")
+    t_step, step = one(values, "t_step"), one(values, "step")
     if not step > 0:
         raise MeasureError(f"supply: step of {step:g} V")
-
-    table = read_table(folder / "supply_pulse.txt")
-    pad = measure.pulse(column(table, "time"), column(table, "v(out)"), t_event, -1)
-    gain = pad.amplitude / charge
+    gain = _supply_gain(folder, values)
 
     table = read_table(folder / "supply_step.txt")
     moved, _ = measure.step_response(column(table, "time"), column(table, "v(out)"), t_step)
@@ -410,8 +431,10 @@ def supply_figures(folder):
     table = read_table(folder / "supply_ac.txt")
     frequency = np.real(column(table, "frequency"))
     ratio = np.abs(column(table, "v(out)"))
-    if frequency[0] > 1.001e5 or frequency[-1] < 0.999e6:
+    low, high = SUPPLY_BAND
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
         raise MeasureError("supply: the ac run does not cover 100 kHz to 1 MHz")
+    band = (frequency >= low * 0.999) & (frequency <= high * 1.001)
 
     table = read_table(folder / "supply_dc.txt")
     baseline = measure.low_frequency_ratio(np.real(column(table, "frequency")),
@@ -420,7 +443,8 @@ def supply_figures(folder):
         "step_e": abs(moved) / gain / measure.ELECTRON_CHARGE,
         "step_mv": abs(moved) * 1e3,
         "gain_mv_fc": gain * 1e-12,
-        "pad_vdd_db": 20 * math.log10(float(np.max(ratio))),
+        "pad_vdd_db": 20 * math.log10(float(np.max(ratio[band]))),
+        "rejection_e_mv": float(np.max(_electrons_per_mv(ratio[band], gain))),
         "baseline_mv_v": baseline * 1e3,
     }
 

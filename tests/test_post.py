@@ -560,6 +560,31 @@ def test_supply_figures_print_a_fall_as_its_size(tmp_path):
     assert figures["baseline_mv_v"] == pytest.approx(-120.0, rel=1e-5)
 
 
+def test_supply_figures_read_the_band_alone(tmp_path):
+    write_supply(tmp_path)
+    frequency = np.array([1e3, 1e5, 3e5, 1e6, 1e7])
+    write_table(tmp_path / "supply_ac.txt", {"frequency": frequency + 0j,
+                                             "v(out)": np.array([0.9, 0.05, 0.2, 0.1, 0.8]) + 0j})
+    figures = post.supply_figures(tmp_path)
+    assert figures["pad_vdd_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
+
+
+def test_supply_rejection_as_electrons_per_mv(tmp_path):
+    write_supply(tmp_path)
+    frequency, rejection = post.supply_rejection(tmp_path)
+    # 0.2 mV per mV of VDD against 5.4 mV/fC is 0.037 fC, 231.1 electrons
+    assert frequency == pytest.approx([1e5, 3e5, 1e6])
+    assert rejection == pytest.approx([57.78, 231.1, 115.6], rel=1e-3)
+    assert post.supply_figures(tmp_path)["rejection_e_mv"] == pytest.approx(231.1, rel=1e-3)
+
+
+def test_supply_rejection_needs_the_event(tmp_path):
+    write_supply(tmp_path)
+    (tmp_path / "supply_pulse.txt").unlink()
+    with pytest.raises(MeasureError, match="supply_pulse.txt: missing"):
+        post.supply_rejection(tmp_path)
+
+
 def test_supply_figures_refuse_a_short_ac_run(tmp_path):
     write_supply(tmp_path)
     write_table(tmp_path / "supply_ac.txt", {"frequency": np.array([1e5, 2e5, 5e5]) + 0j,
