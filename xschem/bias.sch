@@ -248,10 +248,11 @@ C {sg13g2_pr/rppd.sym} 2460 1270 0 0 {name=RL[1:0] w=0.5e-6 l=38.4e-6 model=rppd
 C {lab_pin.sym} 2460 1240 0 0 {name=l141 lab=rl,rl[1]}
 C {lab_pin.sym} 2460 1300 0 0 {name=l142 lab=rl[1],vss}
 T {2 rppd units} 2490 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M1B l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M1B l=8u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l143 lab=vbn}
 C {lab_pin.sym} 380 60 0 0 {name=l144 lab=vbn}
-C {lab_pin.sym} 420 90 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 420 90 0 1 {name=l145 lab=vcn}
 C {lab_pin.sym} 420 60 0 1 {name=l146 lab=vss}
-T {bleeder, 1/30 of M1: with vcn low the cascodes are off and vbn could rest high
-with no current, which releases the start-up. M1B pulls vbn down in that state.} 540 50 0 0 0.2 0.2 {}
+T {start-up steering, 80/8 um: while vcn is low the cascodes are off, and the kick would only
+lift vbn until MSN releases it. M1B passes that current on into vcn, which turns the cascodes on.
+Once running, vcn sits 60 to 130 mV above vbn and M1B is off.} 540 50 0 0 0.2 0.2 {}
