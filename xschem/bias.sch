@@ -44,7 +44,7 @@ C {lab_pin.sym} -20 -60 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=degen}
 C {lab_pin.sym} 20 -60 0 1 {name=l20 lab=vss}
 T {K = 4, twelve units} 140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=30.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=29.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 10 0 0 {name=l21 lab=degen}
 C {lab_pin.sym} 20 70 0 0 {name=l22 lab=vss}
 T {7.9 kOhm sets Iref, 53 mV across it at tt} 50 30 0 0 0.2 0.2 {}
@@ -240,10 +240,10 @@ C {lab_pin.sym} 2420 1040 0 0 {name=l136 lab=lvl}
 C {lab_pin.sym} 2460 1070 0 1 {name=l137 lab=lvl_foot}
 C {lab_pin.sym} 2460 1040 0 1 {name=l138 lab=vss}
 T {0.27 V at tt, 0.32 V at slow_cold} 2580 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2460 1150 0 0 {name=RT w=2e-6 l=54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2460 1150 0 0 {name=RT w=2e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2460 1120 0 0 {name=l139 lab=lvl_foot}
 C {lab_pin.sym} 2460 1180 0 0 {name=l140 lab=rl}
-T {37 kOhm, wide against flicker} 2490 1140 0 0 0.2 0.2 {}
+T {34 kOhm, wide against flicker} 2490 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2460 1270 0 0 {name=RL[1:0] w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2460 1240 0 0 {name=l141 lab=rl,rl[1]}
 C {lab_pin.sym} 2460 1300 0 0 {name=l142 lab=rl[1],vss}
@@ -256,3 +256,27 @@ C {lab_pin.sym} 420 60 0 1 {name=l146 lab=vss}
 T {start-up steering, 80/8 um: while vcn is low the cascodes are off, and the kick would only
 lift vbn until MSN releases it. M1B passes that current on into vcn, which turns the cascodes on.
 Once running, vcn sits 60 to 130 mV above vbn and M1B is off.} 540 50 0 0 0.2 0.2 {}
+T {start-up boost} 1860 60 0 0 0.3 0.3 {}
+T {The kick lifts vbn, which starts to release MSN before the cascodes have a gate.
+With 40/16 um mirror units on vbp the kick then took 100 us to start the reference
+at slow_cold. While kick_gate is above about 0.4 V, MIN pulls kick_b low and MKV
+drives vcn up, which turns the cascodes on at once. Released, kick_gate is near vss,
+kick_b at VDD and MKV off, and the inverter draws no current.} 1860 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=MIP l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 270 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1880 300 0 0 {name=l148 lab=kick_gate}
+C {lab_pin.sym} 1920 330 0 1 {name=l149 lab=kick_b}
+C {lab_pin.sym} 1920 300 0 1 {name=l150 lab=vdd}
+T {weak, so the inverter switches low} 2040 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 420 0 0 {name=MIN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 390 0 1 {name=l151 lab=kick_b}
+C {lab_pin.sym} 1880 420 0 0 {name=l152 lab=kick_gate}
+C {lab_pin.sym} 1920 450 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 1920 420 0 1 {name=l154 lab=vss}
+T {inverter pull-down} 2040 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 300 0 0 {name=MKV l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 270 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 2430 300 0 0 {name=l156 lab=kick_b}
+C {lab_pin.sym} 2470 330 0 1 {name=l157 lab=vcn}
+C {lab_pin.sym} 2470 300 0 1 {name=l158 lab=vdd}
+T {drives vcn during the kick} 2590 290 0 0 0.2 0.2 {}

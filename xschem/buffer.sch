@@ -56,12 +56,12 @@ C {lab_pin.sym} 880 150 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 920 180 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 920 150 0 1 {name=l24 lab=vss}
 T {200/2 um: weak inversion at 35 uA, gate 1.3 pF behind CF} 1040 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 350 0 0 {name=MN2 l=4u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 350 0 0 {name=MN2 l=4u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 320 0 1 {name=l25 lab=out}
 C {lab_pin.sym} 880 350 0 0 {name=l26 lab=nbf}
 C {lab_pin.sym} 920 380 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 920 350 0 1 {name=l28 lab=vss}
-T {14 units of MN1: 35 uA in weak inversion, saturated above 0.1 V} 1040 340 0 0 0.2 0.2 {}
+T {13 units of MN1: 36 uA in weak inversion, saturated above 0.1 V} 1040 340 0 0 0.2 0.2 {}
 T {wire loads} -40 590 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 680 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 650 0 0 {name=l29 lab=in}

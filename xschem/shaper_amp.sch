@@ -55,12 +55,12 @@ C {lab_pin.sym} 880 -300 0 0 {name=l22 lab=nbf}
 C {lab_pin.sym} 920 -270 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 -300 0 1 {name=l24 lab=vss}
 T {7 units: 17 uA tail, 8 uA in each input} 1040 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPL l=2u w=104u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPL l=2u w=92u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 880 -120 0 0 {name=l26 lab=pbf}
 C {lab_pin.sym} 920 -90 0 1 {name=l27 lab=out}
 C {lab_pin.sym} 920 -120 0 1 {name=l28 lab=vdd}
-T {26 fingers of MP1: 28 uA output load} 1040 -130 0 0 0.2 0.2 {}
+T {23 fingers of MP1: 28 uA output load} 1040 -130 0 0 0.2 0.2 {}
 T {first stage: folded cascode} -40 420 0 0 0.3 0.3 {}
 T {The input drains y1 and y2 sit one Vsg of the cascodes above nbf, a level referred to vss, so a
 supply step does not reach the inputs through Cgd of the input pair. The folded currents meet at n1,
@@ -78,13 +78,13 @@ C {lab_pin.sym} 680 880 0 0 {name=l34 lab=inp}
 C {lab_pin.sym} 720 910 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 720 880 0 1 {name=l36 lab=vss}
 T {matched to MN4, common centroid} 840 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MP3 l=2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MP3 l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -20 640 0 0 {name=l38 lab=pbf}
 C {lab_pin.sym} 20 670 0 1 {name=l39 lab=y1}
 C {lab_pin.sym} 20 640 0 1 {name=l40 lab=vdd}
-T {13 fingers of MP1: 14 uA, 6 uA of it folded} 140 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 640 0 0 {name=MP4 l=2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12 fingers of MP1: 15 uA, 6 uA of it folded} 140 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 640 0 0 {name=MP4 l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 610 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 680 640 0 0 {name=l42 lab=pbf}
 C {lab_pin.sym} 720 670 0 1 {name=l43 lab=y2}
