@@ -12,7 +12,7 @@ C {iopin.sym} -440 -140 0 0 {name=p5 lab=ib_shp}
 C {iopin.sym} -440 -110 0 0 {name=p6 lab=ib_buf}
 C {opin.sym} -440 -80 0 0 {name=p7 lab=vrefs}
 T {beta multiplier} -40 -420 0 0 0.3 0.3 {}
-T {Weak inversion with K = 4, so Iref is about n Vt ln(K) / RC, 6.6 uA at tt and PTAT. M1, M2 and every
+T {Weak inversion with K = 4, so Iref is about n Vt ln(K) / RC, 7.2 uA at tt and PTAT. M1, M2 and every
 sink are cascoded because a long lv NMOS gains 30% over 1 V of Vds (40% per volt of VDD in Iref without MC2).} -40 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=16u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
@@ -44,10 +44,10 @@ C {lab_pin.sym} -20 -60 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=degen}
 C {lab_pin.sym} 20 -60 0 1 {name=l20 lab=vss}
 T {K = 4, twelve units} 140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=29.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=29.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 10 0 0 {name=l21 lab=degen}
 C {lab_pin.sym} 20 70 0 0 {name=l22 lab=vss}
-T {7.9 kOhm sets Iref, 53 mV across it at tt} 50 30 0 0 0.2 0.2 {}
+T {7.6 kOhm sets Iref, 54 mV across it at tt} 50 30 0 0 0.2 0.2 {}
 T {cascode gate} 1010 -420 0 0 0.3 0.3 {}
 T {vcn sits one cascode Vgs above three rppd units,
 so every mirror bottom runs at Vds of about 0.15 V.} 1010 -390 0 0 0.2 0.2 {}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1070 -330 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1030 -300 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 1070 -270 0 1 {name=l25 lab=vcn}
 C {lab_pin.sym} 1070 -300 0 1 {name=l26 lab=vdd}
-T {one PMOS unit, 2.2 uA} 1190 -310 0 0 0.2 0.2 {}
+T {one PMOS unit, 2.4 uA} 1190 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -180 0 0 {name=MCV l=8u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -210 0 1 {name=l27 lab=vcn}
 C {lab_pin.sym} 1030 -180 0 0 {name=l28 lab=vcn}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1020 390 0 1 {name=l71 lab=shp_foot}
 C {lab_pin.sym} 980 420 0 0 {name=l72 lab=vbn}
 C {lab_pin.sym} 1020 450 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1020 420 0 1 {name=l74 lab=vss}
-T {one unit: 2.2 uA} 1140 410 0 0 0.2 0.2 {}
+T {one unit: 2.4 uA} 1140 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MCBUF l=8u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l75 lab=ib_buf}
 C {lab_pin.sym} 1480 300 0 0 {name=l76 lab=vcn}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1520 390 0 1 {name=l79 lab=buf_foot}
 C {lab_pin.sym} 1480 420 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} 1520 450 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1520 420 0 1 {name=l82 lab=vss}
-T {one unit: 2.2 uA} 1640 410 0 0 0.2 0.2 {}
+T {one unit: 2.4 uA} 1640 410 0 0 0.2 0.2 {}
 T {vrefs replica} -40 640 0 0 0.3 0.3 {}
 T {csa_rep is the CSA input device at its current density. One rhigh leg and 5 rppd units stand for
 Rpz + Rd, RS stands for Rs, so the shaper baseline equals vtop for any Rs/(Rd + Rpz).
@@ -157,7 +157,7 @@ C {lab_pin.sym} 20 750 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l92 lab=vbp}
 C {lab_pin.sym} 20 810 0 1 {name=l93 lab=csa_rep}
 C {lab_pin.sym} 20 780 0 1 {name=l94 lab=vdd}
-T {two PMOS units, 4.4 uA} 140 770 0 0 0.2 0.2 {}
+T {two PMOS units, 4.8 uA} 140 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=MA l=1u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l95 lab=csa_rep}
 C {lab_pin.sym} -20 920 0 0 {name=l96 lab=csa_rep}
@@ -221,13 +221,13 @@ T {baseline level} 2400 640 0 0 0.3 0.3 {}
 T {vtop is the shaper baseline. It is built up from vss, so it does not follow VDD. MRA is the buffer's
 follower at its current density and with its source near the pad level, so the pad rests at lvl.
 lvl is the Vgs of MRB, which falls with temperature, plus the PTAT current in RL (rising) and RT
-(flat, as the rhigh coefficient cancels the PTAT one). The mix holds the pad at 0.54 V within 5 mV.} 2400 670 0 0 0.2 0.2 {}
+(flat, as the rhigh coefficient cancels the PTAT one). The mix holds the pad at 0.54 V within 10 mV.} 2400 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 800 0 0 {name=MTP l=16u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 770 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 2420 800 0 0 {name=l128 lab=vbp}
 C {lab_pin.sym} 2460 830 0 1 {name=l129 lab=vtop}
 C {lab_pin.sym} 2460 800 0 1 {name=l130 lab=vdd}
-T {two PMOS units, 4.4 uA less the replica chain's 0.6 uA} 2580 790 0 0 0.2 0.2 {}
+T {two PMOS units, 4.8 uA less the replica chain's 0.6 uA} 2580 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 920 0 0 {name=MRA l=2u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 890 0 1 {name=l131 lab=vtop}
 C {lab_pin.sym} 2420 920 0 0 {name=l132 lab=vtop}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 2460 1010 0 1 {name=l135 lab=lvl}
 C {lab_pin.sym} 2420 1040 0 0 {name=l136 lab=lvl}
 C {lab_pin.sym} 2460 1070 0 1 {name=l137 lab=lvl_foot}
 C {lab_pin.sym} 2460 1040 0 1 {name=l138 lab=vss}
-T {0.27 V at tt, 0.32 V at slow_cold} 2580 1030 0 0 0.2 0.2 {}
+T {0.28 V at tt, 0.33 V at slow_cold} 2580 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2460 1150 0 0 {name=RT w=2e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2460 1120 0 0 {name=l139 lab=lvl_foot}
 C {lab_pin.sym} 2460 1180 0 0 {name=l140 lab=rl}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 420 90 0 1 {name=l145 lab=vcn}
 C {lab_pin.sym} 420 60 0 1 {name=l146 lab=vss}
 T {start-up steering, 80/8 um: while vcn is low the cascodes are off, and the kick would only
 lift vbn until MSN releases it. M1B passes that current on into vcn, which turns the cascodes on.
-Once running, vcn sits 60 to 130 mV above vbn and M1B is off.} 540 50 0 0 0.2 0.2 {}
+Once running, vcn sits 70 to 130 mV above vbn and M1B is off.} 540 50 0 0 0.2 0.2 {}
 T {start-up boost} 1860 60 0 0 0.3 0.3 {}
 T {The kick lifts vbn, which starts to release MSN before the cascodes have a gate.
 With 40/16 um mirror units on vbp the kick then took 100 us to start the reference

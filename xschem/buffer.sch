@@ -55,7 +55,7 @@ C {lab_pin.sym} 920 120 0 1 {name=l21 lab=fd}
 C {lab_pin.sym} 880 150 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 920 180 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 920 150 0 1 {name=l24 lab=vss}
-T {200/2 um: weak inversion at 35 uA, gate 1.3 pF behind CF} 1040 140 0 0 0.2 0.2 {}
+T {200/2 um: weak inversion at 36 uA, gate 1.3 pF behind CF} 1040 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 350 0 0 {name=MN2 l=4u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 320 0 1 {name=l25 lab=out}
 C {lab_pin.sym} 880 350 0 0 {name=l26 lab=nbf}

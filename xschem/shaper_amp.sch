@@ -54,13 +54,13 @@ C {lab_pin.sym} 920 -330 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 880 -300 0 0 {name=l22 lab=nbf}
 C {lab_pin.sym} 920 -270 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 -300 0 1 {name=l24 lab=vss}
-T {7 units: 17 uA tail, 8 uA in each input} 1040 -310 0 0 0.2 0.2 {}
+T {7 units: 18 uA tail, 9 uA in each input} 1040 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPL l=2u w=92u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 880 -120 0 0 {name=l26 lab=pbf}
 C {lab_pin.sym} 920 -90 0 1 {name=l27 lab=out}
 C {lab_pin.sym} 920 -120 0 1 {name=l28 lab=vdd}
-T {23 fingers of MP1: 28 uA output load} 1040 -130 0 0 0.2 0.2 {}
+T {23 fingers of MP1: 27 uA output load} 1040 -130 0 0 0.2 0.2 {}
 T {first stage: folded cascode} -40 420 0 0 0.3 0.3 {}
 T {The input drains y1 and y2 sit one Vsg of the cascodes above nbf, a level referred to vss, so a
 supply step does not reach the inputs through Cgd of the input pair. The folded currents meet at n1,
@@ -71,7 +71,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l29 lab=y1}
 C {lab_pin.sym} -20 880 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 20 910 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 20 880 0 1 {name=l32 lab=vss}
-T {192/2 um in 8 um fingers: gm/Id 30 at 8 uA} 140 870 0 0 0.2 0.2 {}
+T {192/2 um in 8 um fingers: gm/Id 30 at 9 uA} 140 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MN5 l=2u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 850 0 1 {name=l33 lab=y2}
 C {lab_pin.sym} 680 880 0 0 {name=l34 lab=inp}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 20 610 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -20 640 0 0 {name=l38 lab=pbf}
 C {lab_pin.sym} 20 670 0 1 {name=l39 lab=y1}
 C {lab_pin.sym} 20 640 0 1 {name=l40 lab=vdd}
-T {12 fingers of MP1: 15 uA, 6 uA of it folded} 140 630 0 0 0.2 0.2 {}
+T {12 fingers of MP1: 14 uA, 5 uA of it folded} 140 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 640 0 0 {name=MP4 l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 610 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 680 640 0 0 {name=l42 lab=pbf}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 2960 910 0 1 {name=l65 lab=out}
 C {lab_pin.sym} 2920 940 0 0 {name=l66 lab=n1}
 C {lab_pin.sym} 2960 970 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 2960 940 0 1 {name=l68 lab=vss}
-T {20/1 um: gm 0.45 mS at 28 uA} 3080 930 0 0 0.2 0.2 {}
+T {20/1 um: gm 0.44 mS at 27 uA} 3080 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2960 580 0 0 {name=RZ w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2960 550 0 0 {name=l69 lab=n1}
 C {lab_pin.sym} 2960 610 0 0 {name=l70 lab=nz}
