@@ -44,7 +44,7 @@ C {lab_pin.sym} -20 -60 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=degen}
 C {lab_pin.sym} 20 -60 0 1 {name=l20 lab=vss}
 T {K = 4, twelve units} 140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=29.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=29.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 10 0 0 {name=l21 lab=degen}
 C {lab_pin.sym} 20 70 0 0 {name=l22 lab=vss}
 T {7.6 kOhm sets Iref, 54 mV across it at tt} 50 30 0 0 0.2 0.2 {}

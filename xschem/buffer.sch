@@ -82,10 +82,11 @@ C {lab_pin.sym} 1720 250 0 0 {name=l34 lab=cg}
 C {lab_pin.sym} 1760 280 0 1 {name=l35 lab=fd}
 C {lab_pin.sym} 1760 250 0 1 {name=l36 lab=vss}
 T {200/2 um as the follower: Vgs 0.3 V at tt, 0.35 V at slow_cold} 1880 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1760 380 0 0 {name=RG[31:0] w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 350 0 0 {name=l37 lab=vdd,rg[31:1]}
-C {lab_pin.sym} 1760 410 0 0 {name=l38 lab=rg[31:1],cg}
-T {32 rhigh legs, 12.8 MOhm: the gate leakage of MN4 drops 1 mV} 1790 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1760 380 0 0 {name=RG[3:0] w=0.5e-6 l=987.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 350 0 0 {name=l37 lab=vdd,rg[3:1]}
+C {lab_pin.sym} 1760 410 0 0 {name=l38 lab=rg[3:1],cg}
+T {4 long rhigh legs, 12.8 MOhm: the gate leakage of MN4 drops 1 mV. As 32 short legs,
+the chain carried so little current that the operating point failed at some points of slow_cold.} 1790 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1760 500 0 0 {name=CG model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1760 470 0 0 {name=l39 lab=cg}
 C {lab_pin.sym} 1760 530 0 0 {name=l40 lab=vss}
