@@ -178,10 +178,11 @@ C {lab_pin.sym} 600 1080 0 0 {name=l104 lab=rs[15:1],vtop}
 T {Rs, Ns units} 630 1040 0 0 0.2 0.2 {}
 T {The tap has about 200 kOhm of its own. The filter brings vrefs below
 10 nV/rtHz from 100 kHz at every corner.} 1360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1400 810 0 0 {name=RF[31:0] w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 780 0 0 {name=l107 lab=tap,rf[31:1]}
-C {lab_pin.sym} 1400 840 0 0 {name=l108 lab=rf[31:1],vrefs}
-T {32 legs, 12.8 MOhm at tt} 1430 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 810 0 0 {name=RF[3:0] w=0.5e-6 l=987.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 780 0 0 {name=l107 lab=tap,rf[3:1]}
+C {lab_pin.sym} 1400 840 0 0 {name=l108 lab=rf[3:1],vrefs}
+T {4 long legs, 12.8 MOhm at tt: as 32 short legs with only gate leakage in them,
+the operating point failed at some mismatch draws of slow_cold} 1430 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 810 0 0 {name=CF[3:0] model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 780 0 0 {name=l109 lab=vrefs}
 C {lab_pin.sym} 1800 840 0 0 {name=l110 lab=vss}
