@@ -66,6 +66,36 @@ Reference flicker noise on the baseline
    reference's flicker reached the pad below 1 kHz (4.5% of the pad noise power at tt). Fix: the core
    and mirror devices are twice as wide and twice as long; the share fell to 1.9%.
 
+Baseline followed VDD
+   The shaper baseline equals vtop, and vtop hung 0.2 V below VDD on RB, so the pad rested at 0.54 V at
+   slow_cold and 0.86 V at fast_hot and moved by 0.83 V per volt of VDD once vrefs had settled. Fix:
+   vtop is built up from vss, as a replica of the buffer's follower on the Vgs of MRB and the reference
+   current in RT and RL. The pad now rests at 0.54 to 0.55 V at every corner and moves by 42 to 75 mV
+   per volt.
+
+Reference moved 40% per volt of VDD
+   The drain of the K device M2 sat on vbp and followed VDD, and a long lv NMOS gains 30% over 1 V of
+   Vds. With RB that cost little, but the new level carries 0.3 V of reference current times
+   resistance and would have moved by about 0.12 V per volt. Fix: MC2 cascodes M2 from vcn. Iref now
+   moves by 6% per volt at slow_cold.
+
+Reference stuck with its cascodes off
+   With MC2 on vcn, the operating point of the pulse bench at slow_cold had vbn at 0.28 V and vcn at
+   0.07 V: MC1 and MC2 were off, no current flowed, and MSN held the start-up off (13 nA of reference).
+   A small bleeder from vbn to vss removed that state but then throttled the kick: the kick current
+   lifted vbn until MSN half released it, and a 10 us ramp at slow_cold left 19 nA after 300 us. M1B
+   (80/8 um) from vbn into vcn passes the kick current on to the cascodes' gate, and the reference then
+   started after 100 us, slowed by the 70 pF or so of the large PMOS units on vbp. The operating point of some
+   decks still stopped in that half-released state. Fix: M1B, and an inverter (MIP, MIN) on kick_gate
+   that drives vcn up through MKV as long as kick_gate is above about 0.4 V. The reference now starts
+   within 20 us at slow_cold, and M1B and MKV are off once it runs.
+
+Reference flicker through the new level
+   vtop now carries the reference current in 0.3 V of resistance and two Vgs, where RB carried 0.2 V,
+   and the cascoded M2 let more of M3's noise through. The bias block's share of the pad noise rose
+   from 3.1% to 6.2% at tt. Fix: every PMOS mirror unit went from 20/8 um to 40/16 um. The share is
+   3.6% at tt.
+
 Shaper op-amp and buffer
 ------------------------
 
@@ -89,6 +119,42 @@ Systematic offset of 3.6 mV
 Mirror ratios 11 to 20% high
    Output conductance at large drain voltage, and a diode and sink with different finger widths. Fix:
    every mirror uses one finger width and the ratios were trimmed in unit counts.
+
+Supply steps through the follower's drain
+   The follower's drain was VDD, and its gm ro is only about 40, so the pad followed VDD at 21 mV/V from
+   DC to 1 MHz. Fix: the cascode MN4 holds the drain one Vgs below a gate that sees VDD through a 130 us
+   filter. At 100 kHz the buffer's share fell to 0.7 mV/V.
+
+Supply steps through the PMOS driver and its Miller capacitor
+   The op-amp's driver was a PMOS on a PMOS mirror, with CC from its gate to the output. At a supply
+   step CC held the gate, so the driver's Vsg took the step, and a 10 mV step gave a spike of 1.2 mV
+   at the pad. Cutting the op-amp's currents to the power plan made it worse, because the loop gain
+   fell. Fix: the first stage hands its current to n1 near vss and the driver is an NMOS with a PMOS
+   load, so the Miller capacitor and the driver's gate are both referred to vss.
+
+First symmetric stage at 34 degrees
+   The first cut of that stage had 50/4 um PMOS mirrors, whose gate capacitance put a pole near 7 MHz,
+   next to the loop's unity gain. Fix: 16/2 um devices; the folded stage that replaced it has no PMOS
+   mirror in the signal path.
+
+Input pair coupled VDD into vrefs
+   With the input drains on PMOS diodes, they followed VDD, and Cgd of the 192 um input devices put a
+   share of every supply step on vrefs (6.5 mV/V behind its 12 pF) and on the summing node. Fix: a
+   folded-cascode first stage whose input drains sit one Vsg above nbf, a level referred to vss. The
+   op-amp's share of a 10 mV step fell from 0.11 mV to 0.02 mV at slow_cold.
+
+Operating point lost at slow_cold
+   At some points of slow_cold gmin and source stepping both failed, and ngspice's transient operating
+   point stopped with vrefs and sh_out still near 0 V. The benches then read a channel that had not
+   settled (the linearity bench's pulse was still moving), and the model bench's CSA ramp once stopped
+   with "timestep too small". Long chains of short rhigh legs that carry only gate leakage made it more
+   likely. With the buffer's cascode gate filter as 32 legs, 3 of 26 operating points over RC from 28.8
+   to 30.0 um failed, and as 4 long legs of the same 12.8 MOhm none did. The vrefs filter was changed
+   the same way after a mismatch draw at slow_cold failed with it. Fix: both filters are 4 legs of
+   3.2 MOhm. The bias, the CSA and fbnet alone still lose the operating point at 1 or 2 of 20 points
+   of slow_cold, with the first cut's bias as with this one, so part of the hazard stays with the CSA.
+   In the last run of the model bench at slow_cold, its DC sweep of the shaper input stopped at 1.8 V
+   with "timestep too small" at the CSA's node hz.
 
 Layout
 ------

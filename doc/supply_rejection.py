@@ -7,6 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lufen.post import supply_rejection  # noqa: E402
@@ -30,6 +31,8 @@ def main(spec):
 
     axis.set(xlabel="frequency (Hz)", ylabel="pad charge (e- per mV of VDD)",
              title="Supply rejection at the pad")
+    axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -65,15 +65,185 @@ sh_out fell from 6.9 to 2.1 mV and the whole step from 1.37 to 0.99 mV (1146 e-)
 35 mV of the 0.21 V that sh_out keeps under VDD at rest and 40 pF of gate capacitance, for a figure
 still four times the aim. Not kept.
 
-Why 300 e- is out of reach in this topology
--------------------------------------------
+Where attempts 1 to 3 left it
+-----------------------------
 
-The aim is 0.26 mV at the pad. After attempt 1, three paths remain that are each near or above it
-on their own: the shaper op-amp's spike (1.03 mV), the buffer's follower, whose drain is the
-supply (0.27 mV, the follower's 1/(gm ro)), and the slow drift of the baseline through the vrefs
-replica (0.25 mV at 10 us). The cures known for each need room that 1.08 V does not leave: a
-PMOS-input op-amp with an NMOS output stage or an indirectly compensated one would need the
-input pair's tail above 1.1 V or the first-stage cascode 0.1 V above what slow_cold allows, a
-cascoded follower would need its gate above VDD, and a filtered supply for the output stages costs
-the headroom that R4 of the review set. The row stays in the pending list with its best figure,
-1592 e- at tt on the extracted core (1586 e- on the schematic).
+After attempt 1, three paths were each near or above the 0.26 mV aim on their own: the shaper
+op-amp's spike (1.03 mV), the buffer's follower, whose drain was the supply (0.27 mV, the follower's
+1/(gm ro)), and the slow drift of the baseline through the vrefs replica (0.25 mV at 10 us). The cures
+then in view each needed more room than 1.08 V seemed to leave, and the row was listed as pending
+with 1592 e- at tt on the extracted core. Attempts 4 to 6 below found structures that fit.
+
+The baseline level, before attempt 4
+------------------------------------
+
+The drift came from vtop, which hung 0.2 V below VDD, so the baseline followed VDD at 0.83 V/V.
+vtop is now built up from vss (``doc/cells.rst``, bias). Because that level carries the reference
+current in 0.3 V of resistance, the reference's own supply sensitivity (40% per volt, from M2's drain
+on vbp) had to go as well, and M2 got the cascode MC2 of attempt 2. Attempt 2 had made the step
+worse only because the old replica partly cancelled the reference's drift. The pad now rests at
+0.54 to 0.55 V at every corner and the settled baseline moves by 42 to 75 mV per volt of VDD.
+
+With the new level alone the step gave 1547 e- at tt. The op-amp's and buffer's currents were then cut
+to the power plan (tail 30 uA and output 28 uA in the op-amp, 35 uA in the buffer). That lowered the
+op-amp's loop gain and raised the spike: 1766 e- at tt, 1899 e- at slow_cold and 1622 e- at
+fast_hot (-18.3, -17.3 and -19.6 dB). This is the starting point of attempts 4 to 6.
+
+From here on, every figure of the supply bench comes from
+``signoff sim signoff/lufen_charge.toml supply --corner C --samples 0`` with bias, shaper_net,
+shaper_amp and buffer from their schematics and the CSA and fbnet extracted. The block readings come
+from a deck of our own, not part of the project, that feeds each block from its own supply source
+(a 0 V source in series with VDD, stepped or swept one at a time) on the same netlists.
+
+Block by block, before attempt 4 (tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply of
+     - Pad over VDD at 100 kHz
+     - at 300 kHz
+     - at 1 MHz
+     - Largest pad step for 10 mV
+   * - bias
+     - 2.2 mV/V
+     - 1.2 mV/V
+     - 0.3 mV/V
+     - -0.022 mV at 4.7 us
+   * - CSA
+     - 9.2 mV/V
+     - 11.4 mV/V
+     - 7.5 mV/V
+     - -0.091 mV at 3.5 us
+   * - shaper op-amp
+     - 8.9 mV/V
+     - 41.1 mV/V
+     - 96.5 mV/V
+     - +1.247 mV at 63 ns
+   * - buffer
+     - 21.1 mV/V
+     - 21.5 mV/V
+     - 24.1 mV/V
+     - +0.270 mV, flat
+
+The responses add up to the bench's 1.52 mV. The op-amp's spike and the buffer's flat step were the
+two to remove.
+
+Attempt 4: a follower whose drain is not the supply (kept)
+----------------------------------------------------------
+
+The buffer's follower MN3 got a drain cascode MN4 (200/2 um). Its gate cg sees VDD through 12.8 MOhm
+of rhigh and 10 pF (130 us), so the follower's drain stays one Vgs under a quiet node during the
+first microseconds after a step. The follower keeps 0.20 V of Vds at slow_cold (``xschem/buffer.sch``).
+
+The buffer's share of the step fell from 0.270 mV to 0.021 mV (at 8 us, as cg follows), and its pad
+over VDD from 21 to 0.7 mV/V at 100 kHz. Step: **1465 e-** at tt, 1588 e- at slow_cold, 1337 e- at
+fast_hot; pad over VDD -20.0, -18.9 and -21.5 dB. The pulse gain fell by 1.1% (5.379 to 5.319 mV/fC at
+tt), because the follower's Vds is now smaller.
+
+Attempt 5: a driver and compensation referred to vss (kept, then replaced)
+-------------------------------------------------------------------------
+
+The op-amp's PMOS driver on a PMOS mirror, with CC from its gate to the output, was replaced by a
+symmetric first stage whose mirrors hand the signal current to n1 near vss, an NMOS driver with a
+PMOS current-source load, and CC from the output to n1. The driver's gate and both ends of CC are then
+referred to vss, and the PMOS load's gate line is filtered to VDD, so its current holds during a step.
+The first try at 50/4 um PMOS mirrors had 34 degrees of margin; 16/2 um mirrors with 45 mV of
+degeneration gave 65 to 69 degrees. The PMOS mirror units of the bias went to 40/16 um at the same
+time, for noise (``doc/failures.rst``).
+
+The op-amp's share of the step fell from 1.23 mV to about 0.12 mV at tt. Step: **91 e-** at tt, 158 e-
+at slow_cold, 111 e- at fast_hot; pad over VDD -40.8, -34.4 and -40.8 dB. The row was met at every
+corner.
+
+What was left of the op-amp was the input pair: its drains sat on PMOS diodes and followed VDD, and
+Cgd of the 192 um input devices put a share of each step on vrefs (6.5 mV/V behind its 12 pF) and on
+the summing node. The two parts have opposite signs (-0.11 mV at 0.3 us, +0.09 mV from 2 us on, at
+slow_cold), and the second partly cancelled the CSA's own -0.17 mV.
+
+Attempt 6: input drains referred to vss (kept)
+----------------------------------------------
+
+The symmetric first stage was replaced by a folded cascode. The input drains sit one PMOS cascode Vsg
+above nbf, a level referred to vss, and the PMOS sources above them hold their current from the
+filtered pbf line. The input pair keeps 0.34 to 0.44 V of Vds, and the stage draws 30 uA where the
+symmetric one drew 33 uA. Phase margin 74 to 78 degrees.
+
+The op-amp's share of the step fell from 0.11 mV to 0.02 mV at slow_cold. The bias, the op-amp and the
+buffer now give 0.014, 0.020 and 0.013 mV at slow_cold, and the CSA alone gives 0.17 mV. Step:
+**110 e-** at tt, 212 e- at slow_cold, 73 e- at fast_hot; pad over VDD -38.0, -33.0 and -38.5 dB.
+At tt and slow_cold that is more than after attempt 5, because the op-amp's input coupling no longer
+cancels part of the CSA's response. We keep attempt 6 all the same: every block but the CSA is now
+well under the aim on its own, which does not rest on two blocks cancelling.
+
+Where it stands
+---------------
+
+After attempt 6 the start-up was mended (M1B and the boost on vcn, ``doc/failures.rst``) and the
+reference was brought back to 7.2 uA at tt, so that ib_csa stays at 9.6 uA. That moved every current
+by a few percent, and with them the CSA's part of the step. The row is met at every corner on
+the final netlists, with the CSA path as the largest part at each of them. That path belongs to the
+CSA and must be read again whenever the CSA changes. The largest pad step for 10 mV on each block's
+own supply, from the deck of our own on the final netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply of
+     - slow_cold
+     - tt
+     - fast_hot
+   * - bias
+     - -0.012 mV
+     - -0.016 mV
+     - -0.023 mV
+   * - CSA
+     - -0.109 mV
+     - +0.063 mV
+     - +0.193 mV
+   * - shaper op-amp
+     - +0.019 mV
+     - +0.017 mV
+     - +0.016 mV
+   * - buffer
+     - +0.013 mV
+     - +0.022 mV
+     - +0.031 mV
+
+The buffer's figure is its value 8 us after the step, as cg follows VDD through its filter. The
+sign-off figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step, e-
+     - Step, mV
+     - Pad over VDD, 100 kHz to 1 MHz
+     - Charge per mV of VDD, largest from 100 kHz to 1 MHz
+     - Settled baseline
+   * - slow_cold
+     - 133
+     - 0.106
+     - -37.1 dB
+     - 17.6 e-/mV
+     - 75 mV/V
+   * - tt
+     - 74
+     - 0.064
+     - -40.1 dB
+     - 11.5 e-/mV
+     - 48 mV/V
+   * - fast_hot
+     - 211
+     - 0.194
+     - -30.5 dB
+     - 32.5 e-/mV
+     - 42 mV/V
+
+.. figure:: ../supply_rejection.png
+
+   The pad's response to VDD as charge against the 10 fC pad gain, from 1 kHz to 10 MHz. Drawn by
+   ``doc/supply_rejection.py`` from the supply bench of
+   ``signoff sim signoff/lufen_charge.toml supply --corner tt --samples 0``, schematic of bias,
+   shaper_net, shaper_amp and buffer with the CSA and fbnet extracted.
