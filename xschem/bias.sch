@@ -12,15 +12,15 @@ C {iopin.sym} -440 -140 0 0 {name=p5 lab=ib_shp}
 C {iopin.sym} -440 -110 0 0 {name=p6 lab=ib_buf}
 C {opin.sym} -440 -80 0 0 {name=p7 lab=vrefs}
 T {beta multiplier} -40 -420 0 0 0.3 0.3 {}
-T {Weak inversion with K = 4, so Iref is about n Vt ln(4) / RC, 7.5 uA at tt and PTAT.
-M1 and every sink are cascoded because a long lv NMOS still gains 30% over 1 V of Vds.} -40 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=8u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Weak inversion with K = 4, so Iref is about n Vt ln(K) / RC, 7.2 uA at tt and PTAT. M1, M2 and every
+sink are cascoded because a long lv NMOS gains 30% over 1 V of Vds (40% per volt of VDD in Iref without MC2).} -40 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=16u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vbp}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {3 PMOS units of 20/8 um: large area for low reference flicker} 140 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M4 l=8u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 PMOS units of 40/16 um: large area, as the reference's flicker moves the baseline through vtop} 140 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M4 l=16u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=vbn}
@@ -39,24 +39,24 @@ C {lab_pin.sym} 420 -30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 -60 0 1 {name=l16 lab=vss}
 T {3 mirror units of 20/8 um: gm/Id 18, master for every sink} 540 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M2 l=8u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l17 lab=vbp}
+C {lab_pin.sym} 20 -90 0 1 {name=l17 lab=m2_drain}
 C {lab_pin.sym} -20 -60 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=degen}
 C {lab_pin.sym} 20 -60 0 1 {name=l20 lab=vss}
 T {K = 4, twelve units} 140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=RC w=1e-6 l=29.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 10 0 0 {name=l21 lab=degen}
 C {lab_pin.sym} 20 70 0 0 {name=l22 lab=vss}
-T {9.1 kOhm sets Iref, 67 mV across it at tt} 50 30 0 0 0.2 0.2 {}
+T {7.6 kOhm sets Iref, 54 mV across it at tt} 50 30 0 0 0.2 0.2 {}
 T {cascode gate} 1010 -420 0 0 0.3 0.3 {}
 T {vcn sits one cascode Vgs above three rppd units,
 so every mirror bottom runs at Vds of about 0.15 V.} 1010 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -300 0 0 {name=M6 l=8u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -300 0 0 {name=M6 l=16u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 -330 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1030 -300 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 1070 -270 0 1 {name=l25 lab=vcn}
 C {lab_pin.sym} 1070 -300 0 1 {name=l26 lab=vdd}
-T {one PMOS unit, 2.5 uA} 1190 -310 0 0 0.2 0.2 {}
+T {one PMOS unit, 2.4 uA} 1190 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -180 0 0 {name=MCV l=8u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -210 0 1 {name=l27 lab=vcn}
 C {lab_pin.sym} 1030 -180 0 0 {name=l28 lab=vcn}
@@ -124,52 +124,40 @@ C {lab_pin.sym} 480 420 0 0 {name=l64 lab=vbn}
 C {lab_pin.sym} 520 450 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 520 420 0 1 {name=l66 lab=vss}
 T {4 units: 10 uA} 640 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MCSHP l=8u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MCSHP l=8u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l67 lab=ib_shp}
 C {lab_pin.sym} 980 300 0 0 {name=l68 lab=vcn}
 C {lab_pin.sym} 1020 330 0 1 {name=l69 lab=shp_foot}
 C {lab_pin.sym} 1020 300 0 1 {name=l70 lab=vss}
-T {cascode, 2 x 40/8 um} 1140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MSHP l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, 40/8 um} 1140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MSHP l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 390 0 1 {name=l71 lab=shp_foot}
 C {lab_pin.sym} 980 420 0 0 {name=l72 lab=vbn}
 C {lab_pin.sym} 1020 450 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1020 420 0 1 {name=l74 lab=vss}
-T {2 units: 5 uA} 1140 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MCBUF l=8u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one unit: 2.4 uA} 1140 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MCBUF l=8u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l75 lab=ib_buf}
 C {lab_pin.sym} 1480 300 0 0 {name=l76 lab=vcn}
 C {lab_pin.sym} 1520 330 0 1 {name=l77 lab=buf_foot}
 C {lab_pin.sym} 1520 300 0 1 {name=l78 lab=vss}
-T {cascode, 2 x 40/8 um} 1640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MBUF l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, 40/8 um} 1640 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MBUF l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 390 0 1 {name=l79 lab=buf_foot}
 C {lab_pin.sym} 1480 420 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} 1520 450 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1520 420 0 1 {name=l82 lab=vss}
-T {2 units: 5 uA} 1640 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MCTOP l=8u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l83 lab=vtop}
-C {lab_pin.sym} 1980 300 0 0 {name=l84 lab=vcn}
-C {lab_pin.sym} 2020 330 0 1 {name=l85 lab=top_foot}
-C {lab_pin.sym} 2020 300 0 1 {name=l86 lab=vss}
-T {cascode, 2 x 40/8 um} 2140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 420 0 0 {name=MTOP l=8u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 390 0 1 {name=l87 lab=top_foot}
-C {lab_pin.sym} 1980 420 0 0 {name=l88 lab=vbn}
-C {lab_pin.sym} 2020 450 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 2020 420 0 1 {name=l90 lab=vss}
-T {2 units: 5 uA into RB} 2140 410 0 0 0.2 0.2 {}
+T {one unit: 2.4 uA} 1640 410 0 0 0.2 0.2 {}
 T {vrefs replica} -40 640 0 0 0.3 0.3 {}
 T {csa_rep is the CSA input device at its current density. One rhigh leg and 5 rppd units stand for
 Rpz + Rd, RS stands for Rs, so the shaper baseline equals vtop for any Rs/(Rd + Rpz).
 Ns is the width of RS (now 16) and of the two chain labels beside it.} -40 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MAP l=8u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MAP l=16u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l92 lab=vbp}
 C {lab_pin.sym} 20 810 0 1 {name=l93 lab=csa_rep}
 C {lab_pin.sym} 20 780 0 1 {name=l94 lab=vdd}
-T {two PMOS units, 5 uA} 140 770 0 0 0.2 0.2 {}
+T {two PMOS units, 4.8 uA} 140 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=MA l=1u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l95 lab=csa_rep}
 C {lab_pin.sym} -20 920 0 0 {name=l96 lab=csa_rep}
@@ -188,17 +176,13 @@ C {sg13g2_pr/rppd.sym} 600 1050 0 0 {name=RS[15:0] w=0.5e-6 l=38.4e-6 model=rppd
 C {lab_pin.sym} 600 1020 0 0 {name=l103 lab=tap,rs[15:1]}
 C {lab_pin.sym} 600 1080 0 0 {name=l104 lab=rs[15:1],vtop}
 T {Rs, Ns units} 630 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 810 0 0 {name=RB w=0.5e-6 l=10.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 780 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 1000 840 0 0 {name=l106 lab=vtop}
-T {31 kOhm: 0.2 V at 5.8 uA, its TC cancels the PTAT current} 1030 800 0 0 0.2 0.2 {}
-T {vrefs filter} 1360 640 0 0 0.3 0.3 {}
 T {The tap has about 200 kOhm of its own. The filter brings vrefs below
 10 nV/rtHz from 100 kHz at every corner.} 1360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1400 810 0 0 {name=RF[31:0] w=0.5e-6 l=123.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 780 0 0 {name=l107 lab=tap,rf[31:1]}
-C {lab_pin.sym} 1400 840 0 0 {name=l108 lab=rf[31:1],vrefs}
-T {32 legs, 12.8 MOhm at tt} 1430 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 810 0 0 {name=RF[3:0] w=0.5e-6 l=987.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 780 0 0 {name=l107 lab=tap,rf[3:1]}
+C {lab_pin.sym} 1400 840 0 0 {name=l108 lab=rf[3:1],vrefs}
+T {4 long legs, 12.8 MOhm at tt: as 32 short legs with only gate leakage in them,
+the operating point failed at some mismatch draws of slow_cold} 1430 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 810 0 0 {name=CF[3:0] model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 780 0 0 {name=l109 lab=vrefs}
 C {lab_pin.sym} 1800 840 0 0 {name=l110 lab=vss}
@@ -228,3 +212,72 @@ C {sg13g2_pr/cap_cpara.sym} 1750 1280 0 0 {name=CW6 model=cparasitic C=50f spice
 C {lab_pin.sym} 1750 1250 0 0 {name=l121 lab=imon}
 C {lab_pin.sym} 1750 1310 0 0 {name=l122 lab=vss}
 T {route to the pad ring} 1780 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MC2 l=8u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 1 {name=l123 lab=vbp}
+C {lab_pin.sym} -20 -180 0 0 {name=l124 lab=vcn}
+C {lab_pin.sym} 20 -150 0 1 {name=l125 lab=m2_drain}
+C {lab_pin.sym} 20 -180 0 1 {name=l126 lab=vss}
+T {cascode as MC1: holds the drain of M2 off VDD} 140 -190 0 0 0.2 0.2 {}
+T {baseline level} 2400 640 0 0 0.3 0.3 {}
+T {vtop is the shaper baseline. It is built up from vss, so it does not follow VDD. MRA is the buffer's
+follower at its current density and with its source near the pad level, so the pad rests at lvl.
+lvl is the Vgs of MRB, which falls with temperature, plus the PTAT current in RL (rising) and RT
+(flat, as the rhigh coefficient cancels the PTAT one). The mix holds the pad at 0.54 V within 10 mV.} 2400 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 800 0 0 {name=MTP l=16u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 770 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 2420 800 0 0 {name=l128 lab=vbp}
+C {lab_pin.sym} 2460 830 0 1 {name=l129 lab=vtop}
+C {lab_pin.sym} 2460 800 0 1 {name=l130 lab=vdd}
+T {two PMOS units, 4.8 uA less the replica chain's 0.6 uA} 2580 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 920 0 0 {name=MRA l=2u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 890 0 1 {name=l131 lab=vtop}
+C {lab_pin.sym} 2420 920 0 0 {name=l132 lab=vtop}
+C {lab_pin.sym} 2460 950 0 1 {name=l133 lab=lvl}
+C {lab_pin.sym} 2460 920 0 1 {name=l134 lab=vss}
+T {3 follower fingers of 10/2 um} 2580 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1040 0 0 {name=MRB l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 1010 0 1 {name=l135 lab=lvl}
+C {lab_pin.sym} 2420 1040 0 0 {name=l136 lab=lvl}
+C {lab_pin.sym} 2460 1070 0 1 {name=l137 lab=lvl_foot}
+C {lab_pin.sym} 2460 1040 0 1 {name=l138 lab=vss}
+T {0.28 V at tt, 0.33 V at slow_cold} 2580 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2460 1150 0 0 {name=RT w=2e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 1120 0 0 {name=l139 lab=lvl_foot}
+C {lab_pin.sym} 2460 1180 0 0 {name=l140 lab=rl}
+T {34 kOhm, wide against flicker} 2490 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2460 1270 0 0 {name=RL[1:0] w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 1240 0 0 {name=l141 lab=rl,rl[1]}
+C {lab_pin.sym} 2460 1300 0 0 {name=l142 lab=rl[1],vss}
+T {2 rppd units} 2490 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M1B l=8u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l143 lab=vbn}
+C {lab_pin.sym} 380 60 0 0 {name=l144 lab=vbn}
+C {lab_pin.sym} 420 90 0 1 {name=l145 lab=vcn}
+C {lab_pin.sym} 420 60 0 1 {name=l146 lab=vss}
+T {start-up steering, 80/8 um: while vcn is low the cascodes are off, and the kick would only
+lift vbn until MSN releases it. M1B passes that current on into vcn, which turns the cascodes on.
+Once running, vcn sits 70 to 130 mV above vbn and M1B is off.} 540 50 0 0 0.2 0.2 {}
+T {start-up boost} 1860 60 0 0 0.3 0.3 {}
+T {The kick lifts vbn, which starts to release MSN before the cascodes have a gate.
+With 40/16 um mirror units on vbp the kick then took 100 us to start the reference
+at slow_cold. While kick_gate is above about 0.4 V, MIN pulls kick_b low and MKV
+drives vcn up, which turns the cascodes on at once. Released, kick_gate is near vss,
+kick_b at VDD and MKV off, and the inverter draws no current.} 1860 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=MIP l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 270 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1880 300 0 0 {name=l148 lab=kick_gate}
+C {lab_pin.sym} 1920 330 0 1 {name=l149 lab=kick_b}
+C {lab_pin.sym} 1920 300 0 1 {name=l150 lab=vdd}
+T {weak, so the inverter switches low} 2040 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 420 0 0 {name=MIN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 390 0 1 {name=l151 lab=kick_b}
+C {lab_pin.sym} 1880 420 0 0 {name=l152 lab=kick_gate}
+C {lab_pin.sym} 1920 450 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 1920 420 0 1 {name=l154 lab=vss}
+T {inverter pull-down} 2040 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 300 0 0 {name=MKV l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 270 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 2430 300 0 0 {name=l156 lab=kick_b}
+C {lab_pin.sym} 2470 330 0 1 {name=l157 lab=vcn}
+C {lab_pin.sym} 2470 300 0 1 {name=l158 lab=vdd}
+T {drives vcn during the kick} 2590 290 0 0 0.2 0.2 {}
