@@ -31,10 +31,11 @@ echo "rest_out $&rest_out" >> bench.txt
 ac dec 20 100 100meg
 wrdata shaper_ac.txt v(sh_in) v(sh_out) v(out)
 
-* swing of sh_out and the pad, both ways from rest, far enough for a shaper of half the gain
+* swing of sh_out and the pad, both ways from rest, far enough for a shaper of half the gain, whose
+* output rests 0.2 to 0.57 V under VDD
 dc Vbreak 0 4.8 0.06
 wrdata shaper_down.txt v(sh_out) v(out)
-dc Vbreak 0 -1.2 -0.03
+dc Vbreak 0 -2.4 -0.03
 wrdata shaper_up.txt v(sh_out) v(out)
 .endc
 .end
