@@ -77,6 +77,7 @@ test: venv
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lufen_charge/spec
 	$(PYTHON) doc/enc_peaking.py build/signoff/lufen_charge/spec --work build/enc_peaking
+	$(PYTHON) doc/supply_rejection.py build/signoff/lufen_charge/spec
 
 clean:
 	rm -rf build
