@@ -119,6 +119,15 @@ Four crossings of transistor and passive corners left the cascodes short
    corner moves. Every crossing now keeps 21.1 mV or more (M5 at ff, 85 C and 1.08 V with wcs passives)
    and MP2, MP4, MN2 and MN4 keep 30.8 mV or more. ENC rose by 0.2 to 0.3 e-.
 
+The folding source lost its room to a hotter reference
+   Once the bias cell's reference was rebuilt for the baseline level, it gave 11.0 uA instead of 10.0 uA
+   at ff, 85 C, 1.08 V with bcs passives. MP1 and MP2 carry 21 and 2 units of that current, and with
+   0.1 V in their source resistors at tt the csa_op bench left MP1 0.7 mV and MP2 2.1 mV of room there
+   (row csa_margin_low_supply, CI run on a clean clone). Every other crossing kept 23 mV or more. Fix:
+   every source resistor of the PMOS units (RS0, RS6, RS1, RS2 and RS5) is three quarters of its first
+   length, so the drop is 70 mV at tt and MP1 keeps 33 mV at that crossing on the schematic. ENC rose by
+   0.1 to 0.7 e-.
+
 Bias
 ----
 
@@ -291,6 +300,13 @@ Device probes failed on the drawn CSA
    Extraction renumbers devices and gives one a finger, so ``@n.xfe.xcsa.xm1...`` in the noise bench
    could not run on the drawn core. Fix: the csa_op bench finds each device by the nets on its
    terminals in the netlist under test and probes every finger.
+
+A latched loop gave no phase margin, so its fault was not caught
+   The fault ``mirror_diode_on_output`` makes the charge loop positive. It was aimed at loop_pm, and the
+   loop bench's post stopped with "the loop is not negative feedback" at every corner. signoff counts a
+   run that gives no value as an error, not as a failed row, so the fault was reported as not caught.
+   Fix: the fault is aimed at startup_loop, which reads the latch itself (``in`` at 6 to 12 mV after the
+   supply ramps at tt, against at least 0.1 V).
 
 Noise shares overstated the buffer fourfold
    ngspice's integrated noise per device (its second noise plot) disagreed with the same device's

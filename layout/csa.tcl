@@ -443,10 +443,10 @@ rect m2 2.8 36.4 3.2 37.3
 # ---------------------------------------------------------------------------
 # source resistors above the well, tops on the vdd rail
 
-set rs0 [magic::gencell_makecell sg13g2::rppd w 0.5 l 19.2 bar 0 guard 0] ;# 10 kOhm, one unit
-set rs2 [magic::gencell_makecell sg13g2::rppd w 0.5 l 9.6 bar 0 guard 0] ;# 5 kOhm, two units
-set rs5 [magic::gencell_makecell sg13g2::rppd w 0.5 l 3.85 bar 0 guard 0] ;# 2 kOhm, five units
-set rs1 [magic::gencell_makecell sg13g2::rppd w 4 l 7.3 bar 0 guard 0] ;# 0.48 kOhm, 21 units
+set rs0 [magic::gencell_makecell sg13g2::rppd w 0.5 l 14.4 bar 0 guard 0] ;# 7.5 kOhm, one unit
+set rs2 [magic::gencell_makecell sg13g2::rppd w 0.5 l 7.2 bar 0 guard 0] ;# 3.75 kOhm, two units
+set rs5 [magic::gencell_makecell sg13g2::rppd w 0.5 l 2.9 bar 0 guard 0] ;# 1.5 kOhm, five units
+set rs1 [magic::gencell_makecell sg13g2::rppd w 4 l 5.5 bar 0 guard 0] ;# 0.36 kOhm, 21 units
 set y_res 76.5
 place $rs1 RS1 14.0 $y_res
 place $rs2 RS2 36.0 $y_res
@@ -460,26 +460,26 @@ proc bottom {x y_end x_run y_strap} {
     rect m2 [expr {$x - 0.18}] [expr {$y_end - 0.3}] [expr {$x + 0.18}] [expr {$y_end + 0.3}]
     rect m4 [expr {$x - 0.4}] [expr {min($y_end, $y_strap) - 0.2}] [expr {$x + 0.4}] [expr {max($y_end, $y_strap) + 0.2}]
 }
-bottom 14.0 [expr {$y_res - 3.895}] 14.0 41.1
+bottom 14.0 [expr {$y_res - 2.995}] 14.0 41.1
 via 3 14.0 41.1
-bottom 36.0 [expr {$y_res - 5.04}] 36.0 45.7
+bottom 36.0 [expr {$y_res - 3.84}] 36.0 45.7
 rect m3 35.6 45.3 [expr {[contact MP2_0 0] - 0.2}] 46.1
 via 3 36.0 45.7
-bottom [expr {$x_sp0 + 1.0}] [expr {$y_res - 9.84}] [expr {$x_sp0 + 1.0}] 37.4
+bottom [expr {$x_sp0 + 1.0}] [expr {$y_res - 7.44}] [expr {$x_sp0 + 1.0}] 37.4
 rect m3 $x_sp0 37.2 [expr {$x_sp0 + 1.2}] 37.6
 rect m4 [expr {$x_sp0 - 0.2}] 37.2 [expr {$x_sp0 + 1.4}] 37.6
 set x_rs6 [expr {[contact MP6 0] + 1.0}]
-bottom $x_rs6 [expr {$y_res - 9.84}] $x_rs6 41.1
+bottom $x_rs6 [expr {$y_res - 7.44}] $x_rs6 41.1
 rect m3 [contact MP6 0] 40.2 [expr {$x_rs6 + 0.2}] 42.0
 via 3 $x_rs6 41.1
 set x_rs5 [expr {[contact MP5 0] + 1.0}]
-bottom $x_rs5 [expr {$y_res - 2.165}] $x_rs5 45.7
+bottom $x_rs5 [expr {$y_res - 1.69}] $x_rs5 45.7
 via 3 $x_rs5 45.7
 
 # vdd rail over the tops, down to the well's taps at both ends
 rect m3 0.4 87.6 101.0 88.4
-foreach {x top} [list 14.0 [expr {$y_res + 3.895}] 36.0 [expr {$y_res + 5.04}] [expr {$x_sp0 + 1.0}] [expr {$y_res + 9.84}] \
-        $x_rs6 [expr {$y_res + 9.84}] $x_rs5 [expr {$y_res + 2.165}]] {
+foreach {x top} [list 14.0 [expr {$y_res + 2.995}] 36.0 [expr {$y_res + 3.84}] [expr {$x_sp0 + 1.0}] [expr {$y_res + 7.44}] \
+        $x_rs6 [expr {$y_res + 7.44}] $x_rs5 [expr {$y_res + 1.69}]] {
     rect m2 [expr {$x - 0.2}] [expr {$top - 0.2}] [expr {$x + 0.2}] 88.2
     via 2 $x 88.0
 }

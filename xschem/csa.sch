@@ -80,18 +80,18 @@ C {lab_pin.sym} -20 1700 0 0 {name=l42 lab=hz}
 C {lab_pin.sym} 20 1730 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1700 0 1 {name=l44 lab=vss}
 T {6/0.13 um: stage 2, minimum length for a Vgs that leaves room for MN2 and MN4} 140 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 1980 0 0 {name=RS1 w=4e-6 l=7.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 1980 0 0 {name=RS1 w=4e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 1950 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 20 2010 0 0 {name=l46 lab=sp1}
-T {0.48 kOhm, 0.1 V: keeps the source noise current near a third of M1} 50 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 2140 0 0 {name=RS2 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.36 kOhm, 70 mV at tt: noise current under half of M1's, and MP1 keeps its room at ff, 85 C, 1.08 V} 50 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 2140 0 0 {name=RS2 w=0.5e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 2110 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 20 2170 0 0 {name=l48 lab=sp2}
-T {5 kOhm, the MP2 units of RS1} 50 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 2300 0 0 {name=RS5 w=0.5e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.75 kOhm, the MP2 units of RS1} 50 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 2300 0 0 {name=RS5 w=0.5e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 2270 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 20 2330 0 0 {name=l50 lab=sp5}
-T {2 kOhm, the MP5 units of RS1} 50 2290 0 0 0.2 0.2 {}
+T {1.5 kOhm, the MP5 units of RS1} 50 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 2460 0 0 {name=RN1 w=0.5e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 2430 0 0 {name=l51 lab=sn1}
 C {lab_pin.sym} 20 2490 0 0 {name=l52 lab=vss}
@@ -134,11 +134,11 @@ C {lab_pin.sym} 1480 100 0 0 {name=l70 lab=vcr}
 C {lab_pin.sym} 1520 130 0 1 {name=l71 lab=ncr}
 C {lab_pin.sym} 1520 100 0 1 {name=l72 lab=vss}
 T {6/0.13 um, the length of M5: its Vgs follows hz over process and temperature, and vcas rides on it} 1640 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 400 0 0 {name=RS0 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 400 0 0 {name=RS0 w=0.5e-6 l=14.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1520 430 0 0 {name=l74 lab=sp0}
-T {10 kOhm, one unit of RS1} 1550 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 560 0 0 {name=RS6 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7.5 kOhm, one unit of RS1} 1550 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1520 560 0 0 {name=RS6 w=0.5e-6 l=14.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 530 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1520 590 0 0 {name=l76 lab=sp6}
 T {as RS0} 1550 550 0 0 0.2 0.2 {}
