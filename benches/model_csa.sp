@@ -47,11 +47,12 @@ wrdata csa_step.txt v(xfe.csa_out)
 * swing and Rf at DC: ramps slow against the line, each from rest in a run of its own
 * A DC sweep here can leave the bias unstarted, so the ramps run in transients after the op. Once
 * clipped, the input holds charge for hundreds of microseconds, so the two ways are run apart.
+* A 2 us step cap once stopped the upward ramp at slow_cold where the CSA clips, so the cap is 0.5 us.
 alter @ievent[pulse] = [ 0 0 0 1n 1n 9n 1 ]
-tran 1u 505u 0 2u
+tran 1u 505u 0 0.5u
 wrdata csa_up.txt v(xfe.csa_out) i(vramp)
 alter @iramp[pwl] = [ 0 0 5u 0 305u -60n ]
-tran 1u 305u 0 2u
+tran 1u 305u 0 0.5u
 wrdata csa_down.txt v(xfe.csa_out) i(vramp)
 .endc
 .end
