@@ -30,12 +30,16 @@ def pulses(spec):
     for corner in CORNERS:
         table = read_table(spec / "pulse" / corner / "pulse.txt")
         axes[0].plot(table["time"] * 1e6, table["v(out)"], label=corner)
-        table = read_table(spec / "recovery" / corner / "recovery.txt")
-        event = measure.pulse(table["time"], table["v(out)"], 2e-6, -1)
-        axes[1].plot(table["time"] * 1e6, 100 * (table["v(out)"] - event.baseline) / event.amplitude, label=corner)
+        folder = spec / "recovery" / corner
+        t_event = read_values(folder / "bench.txt")["t_event"][0]
+        table = read_table(folder / "recovery.txt")
+        event = measure.pulse(table["time"], table["v(out)"], t_event, -1)
+        axes[1].plot((table["time"] - t_event) * 1e6, 100 * (table["v(out)"] - event.baseline) / event.amplitude,
+                     label=corner)
     axes[0].set(xlabel="time (us)", ylabel="pad (V)", title="10 fC event")
-    axes[1].set(xlabel="time (us)", ylabel="share of the peak (%)", title="50 fC event, tail", ylim=(-0.5, 0.5))
-    axes[1].axvline(14, color="grey", linestyle=":")
+    axes[1].set(xlabel="time after the event (us)", ylabel="share of the peak (%)", title="50 fC event, tail",
+                ylim=(-0.5, 0.5))
+    axes[1].axvline(12, color="grey", linestyle=":")
     finish(figure, axes, "pulse.png")
 
 
@@ -54,10 +58,11 @@ def linearity(spec):
         folder = spec / "linearity" / corner
         values = read_values(folder / "bench.txt")
         charges = np.array(values["charge"])
+        t_event = values["t_event"][0]
         amplitudes = []
         for index in range(len(charges)):
             table = read_table(folder / f"linearity_{index}.txt")
-            amplitudes.append(measure.pulse(table["time"], table["v(out)"], 2e-6, -1).amplitude)
+            amplitudes.append(measure.pulse(table["time"], table["v(out)"], t_event, -1).amplitude)
         amplitudes = np.array(amplitudes)
         slope, offset = np.polyfit(charges, amplitudes, 1)
         full_scale = slope * charges.max() + offset
