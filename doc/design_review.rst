@@ -5,18 +5,20 @@ The plan was reviewed before design work by working concrete cases through it: h
 stability and start-up at the worst corner with real loads, and the budgets recomputed. The table keeps
 each finding with its failing case, its severity, what was done and the bench, row or test that covers
 it. R1 to R11 come from the review of the plan, S1 and S2 from a second reading of the plan and the
-specification, and A1 to A4 from the review of the charge amplifier's change to two stages (S1), and F1 to F9 from the review of the
-first cut.
+specification, A1 to A4 from the review of the charge amplifier's change to two stages (S1), F1 to F9
+from the review of the first cut, and D1 to D10 from the review of the drawn core, the model and the
+datasheet.
 
-Rows R1 to A4 were first closed on the schematic netlists. The F rows, and every result below that names
-the extracted core, come from the run ``signoff run signoff/lufen_charge.toml`` of 2026-12-25 (signoff
-1.6c, from ``.ci/run``) at tt, slow_cold and fast_hot with its mismatch samples, where ``csa`` and
-``fbnet`` are simulated from their extracted layouts and the other cells from their schematics. Lines
-that name the crossing runs used the same benches once, outside CI: the first cut's at ff 85 C 1.08 V,
-ss -40 C 1.32 V, ss -40 C 1.08 V with bcs passives and ff 85 C 1.32 V with wcs passives on the
-schematic, and the drawn core's at ff 85 C 1.08 V and ss -40 C 1.32 V with typical passives
-(``signoff sim`` of pulse, recovery, loop and csa_op on a copy of the configuration with those two
-corners added).
+Rows R1 to A4 were first closed on the schematic netlists, and the F rows on the run ``signoff run
+signoff/lufen_charge.toml`` of 2026-12-25 with ``csa`` and ``fbnet`` drawn. The D rows, and every
+result below that names the CI run, come from the run ``signoff run signoff/lufen_charge.toml`` and
+``signoff run signoff/core.toml`` of 2026-12-25 (signoff 1.6c, from ``.ci/run`` on a clean clone) at
+tt, slow_cold and fast_hot with its mismatch samples, after the CSA became the folded cascode of D1.
+``csa`` and ``fbnet`` are simulated from their extracted layouts and the other four cells from their
+schematics. The crossing runs below used the same benches once, outside CI, on a copy of the
+configuration with two more corners (ff, 85 C, 1.08 V and ss, -40 C, 1.32 V, typical passives), with
+``signoff sim ... --samples 0`` on 2026-12-26. The csa_op bench was also run at every crossing of the
+process, supply and temperature ends with typical, bcs and wcs passives (``doc/cells.rst``).
 
 Crossings on the extracted core:
 
@@ -27,26 +29,32 @@ Crossings on the extracted core:
      - ff, 85 C, 1.08 V
      - ss, -40 C, 1.32 V
    * - Peak gain, 10 fC (mV/fC)
-     - 5.23
-     - 5.53
+     - 5.22
+     - 5.49
    * - Peaking time (us)
-     - 0.976
-     - 0.990
+     - 0.972
+     - 0.994
    * - Residue from 12 us after 50 fC (%)
-     - 0.038
-     - 0.045
+     - 0.032
+     - 0.044
    * - Charge-loop phase margin with the sensor (deg)
-     - 73.5
-     - 69.4
+     - 77.7
+     - 73.1
    * - Bare-input loop phase margin (deg)
-     - 57.0
-     - 49.2
+     - 65.5
+     - 55.8
    * - Charge-loop gain at 10 kHz (dB)
-     - 65.4
-     - 84.7
+     - 79.9
+     - 76.2
    * - Smallest CSA saturation margin (mV)
-     - 31.3 (M5)
-     - 56.2 (MP2)
+     - 27.2 (M5)
+     - 65.5 (MN2)
+   * - Supply step of 10 mV, as charge (e-)
+     - 233
+     - 89
+   * - Channel supply current at rest (uA)
+     - 557
+     - 331
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +265,101 @@ Crossings on the extracted core:
        ``doc/cells.rst``. The scripts and CI's comparison with them are gone.
      - ``make netlist`` in CI builds every netlist from the schematics.
 
+   * - D1
+     - The CSA was not the specification's folded cascode: M1's cascode fed a diode PMOS whose 1:1 mirror
+       copied M1's 200 uA into the output branch. The channel drew 674 uA at tt, 495 uA of it in the CSA.
+     - serious
+     - M1 and MC1 fold into one degenerated PMOS source MP1 (21 units of 10/2 um, RS1 0.36 kOhm) that
+       carries M1's current plus a fold current of about 20 uA. Only the fold current passes the PMOS
+       cascode MP3. MC1 stays, so the Miller term is unchanged. The CSA's bias is one string. MP1's noise
+       current is under half of M1's (En-In sizing in ``doc/cells.rst``). The new noise goes to MP1 and
+       RS1 (1.7% of the pad noise power at tt on the schematic with RS1 at 0.48 kOhm, about 0.4% more at
+       0.36 kOhm) and to the mirror (1.2%), and M1 keeps 5.5%. The CSA's share is 9.2 to 11.6% on the
+       extracted core (first cut 13.0 to 16.0%).
+     - supply_current, a row of the project's own (at most 440 uA at tt): 425 uA, 0.510 mW (power bench,
+       CI run), of which the CSA takes 289 uA. The pulse bench prints the channel's current at every
+       corner: 283 uA at slow_cold and 653 uA at fast_hot. ENC 211.9 / 247.7 / 282.2 e- at slow_cold /
+       tt / fast_hot against 213 / 250 / 285 e- before. Met.
+   * - D2
+     - A plain fold inverts, so with the inverting second stage the charge loop turns positive and
+       latches at power-up with ``in`` at 0 V, and a positive output step starves the high-impedance
+       node.
+     - serious
+     - The fold current enters a degenerated NMOS mirror (MN1 and MN2, 5/1 um, 1.6 kOhm) with an output
+       cascode MN4, whose output meets a cascoded PMOS source of the same current (MP2 and MP4) at hz.
+       The first stage no longer inverts, and an event pulls hz down with up to the whole MP1 current.
+       The mirror has no input-side cascode, because at fast_hot it would sit in triode; the unequal
+       drain voltages cost 6% of the fold current. The mirror's pole is at 265 MHz at tt and 235 MHz at
+       fast_hot, and its noise is 21% of M1's, not the 10% aimed at: at 20 uA a mirror with a tenth of
+       M1's noise had its pole near 120 MHz, so the pole was kept and the noise accepted (1.2% of the
+       pad noise power).
+     - startup_loop, a row of the project's own: ``in`` rests at 0.221 to 0.342 V after the 10 us and
+       1 ms ramps at both supply and temperature ends (0.1 to 0.6 V). The planted fault
+       ``mirror_diode_on_output`` (the mirror's diode drawn on its output side) passes DRC and LVS and
+       latches ``in`` at 6 to 12 mV, which fails startup_loop. csa_gain_spread 0.008 to 0.011% and INL
+       0.008 to 0.061% at 50 fC. loop_pm 73.8 to 77.0 degrees. Met and caught.
+   * - D3
+     - The budget missed its own row: about 510 uA with the old bias, second stage, op-amp and buffer
+       currents.
+     - serious
+     - One bias string in the CSA (19 uA in two branches), the second stage at 47 uA, the shaper
+       op-amp's tail and output at 30 and 28 uA, the buffer near 35 uA and one reference unit into each
+       of their bias chains.
+     - power bench at tt (CI run): bias with imon 34 uA, csa 289 uA, shaper_amp 61 uA, buffer 41 uA,
+       425 uA in all. Met.
+   * - D4
+     - The shaper's reference node sat 0.2 V below VDD, so the pad rested at 0.54 to 0.86 V and the
+       baseline followed VDD at 0.83 V/V.
+     - serious
+     - vtop is built up from vss in the bias cell: a replica of the follower on one Vgs and a rhigh and
+       rppd resistor carrying the reference current, so the baseline equals a level that ignores VDD.
+       The reference's K device got a cascode, because the reference itself moved 40% per volt.
+     - pad_rest, a row of the project's own (0.45 to 0.70 V): 0.543 to 0.553 V. The settled baseline
+       moves 40 to 75 mV per volt of VDD (815 to 854 before), and the pad reaches 0.266 to 0.295 V at
+       50 fC. Met.
+   * - D5
+     - With D4 fixed, a 10 mV supply step with 10 ns edges still gave 1.3 to 1.5 mV at the pad through
+       the op-amp's PMOS output stage and Miller capacitor, the buffer and the bias.
+     - serious
+     - Attempts 4 to 6 in ``doc/attempts/supply_step.rst``: a drain cascode on the follower whose gate is
+       a filtered VDD, an NMOS driver with the Miller capacitor referred to vss, and a folded-cascode
+       first stage in the op-amp. The pad's rejection against frequency is in the datasheet
+       (``doc/supply_rejection.py``).
+     - supply_step (at most 300 e-): 93, 145 and 183 e- at slow_cold, tt and fast_hot (1591 to 1616 e-
+       before); 233 e- at ff 85 C 1.08 V. The CSA's path is now the largest part. Met.
+   * - D6
+     - signoff labels every row "met on the schematic", because bias, shaper_net, shaper_amp and buffer
+       are not drawn.
+     - serious
+     - Not in this step: the circuits were settled first, so that the four cells and the channel cell
+       are drawn once, in the next step.
+     - Open. signoff's table still reads "met on the schematic" for every row of the channel.
+   * - D7
+     - CI took 1,360 to 1,565 s on 8 cores, 800 to 880 s of it in the planted faults, each of which reran
+       a long row at every corner.
+     - serious
+     - Each fault is aimed at the shortest bench whose row it breaks (startup_held_on at the power row
+       at tt, the new latch fault at startup_loop), every transient stops once its figures are in, steps
+       are capped by count (the startup ramps at 4,000 steps), the loops sweep to 1 GHz, and the decks
+       save only what the posts read. ``.ci/run`` prints each stage's time.
+     - ``.ci/run`` on a clean clone: 618 s on 8 cores, 278 s of it in the faults. Met.
+   * - D8
+     - The layout picture showed the MIM plates, not the devices under them.
+     - minor
+     - ``layout/picture.py`` adds a view of each drawn cell below Metal5.
+     - ``doc/layout.png``, drawn from the GDS of the CI build. Done.
+   * - D9
+     - The planted fault guard_on_substrate no longer changes anything that runs.
+     - minor
+     - Nothing to change. It stays in as a listed miss, with the drawn fault guard_tap_on_vss in its
+       place.
+     - ``signoff/pending`` lists it; guard_tap_on_vss fails recovery (3.8% at tt). Listed.
+   * - D10
+     - On a fresh clone with an empty HOME, ``make sim`` failed for want of the drawn cells and ``make
+       test`` for want of pytest.
+     - serious
+     - ``make sim`` builds the netlists, the drawn cells and the venv; ``make test`` builds
+       ``build/venv`` from ``requirements.txt`` and runs the tests in it. ``.ci/run`` calls both exactly
+       as the README writes them.
+     - ``.ci/run`` on a clean clone with an empty HOME: the stages "build (make sim)" (22 s) and "tests
+       (make test)" (25 s, 328 tests) pass. Met.

@@ -142,7 +142,7 @@ fast_hot; pad over VDD -20.0, -18.9 and -21.5 dB. The pulse gain fell by 1.1% (5
 tt), because the follower's Vds is now smaller.
 
 Attempt 5: a driver and compensation referred to vss (kept, then replaced)
--------------------------------------------------------------------------
+--------------------------------------------------------------------------
 
 The op-amp's PMOS driver on a PMOS mirror, with CC from its gate to the output, was replaced by a
 symmetric first stage whose mirrors hand the signal current to n1 near vss, an NMOS driver with a
@@ -241,9 +241,14 @@ sign-off figures:
      - 32.5 e-/mV
      - 42 mV/V
 
+These figures are from the first folded-cascode CSA. With the CSA whose cascode levels hold at every
+crossing and whose source resistors are three quarters of their first value (``doc/cells.rst``), the
+CI run (``signoff run signoff/lufen_charge.toml`` from ``.ci/run`` on a clean clone, CSA and fbnet
+extracted) gives 93, 145 and 183 e- at slow_cold, tt and fast_hot (0.074, 0.124 and 0.169 mV), with
+the pad over VDD at -37.5, -32.6 and -32.8 dB and the settled baseline at 75, 47 and 40 mV/V. At ff,
+85 C and 1.08 V, run once outside CI, it is 233 e-. The CSA is still the largest part.
+
 .. figure:: ../supply_rejection.png
 
-   The pad's response to VDD as charge against the 10 fC pad gain, from 1 kHz to 10 MHz. Drawn by
-   ``doc/supply_rejection.py`` from the supply bench of
-   ``signoff sim signoff/lufen_charge.toml supply --corner tt --samples 0``, schematic of bias,
-   shaper_net, shaper_amp and buffer with the CSA and fbnet extracted.
+   The pad's response to VDD as charge against the 10 fC pad gain, from 1 kHz to 10 MHz, at the three
+   corners. Drawn by ``doc/supply_rejection.py`` from the supply bench of the CI run above.
