@@ -210,8 +210,8 @@ Crossings on the extracted core:
        filtered sink line through a cascode. Three attempts are recorded in
        ``doc/attempts/supply_step.rst``; the shaper op-amp, the buffer and the vrefs replica still
        give about 1,600 e-, which their topologies at 1.08 V cannot bring to 300 e-.
-     - supply_step, a row of the project's own (at most 300 e-): 1592 e- at tt, 1616 e- at slow_cold and 1591 e- at fast_hot on the extracted core (1760 e- at tt before); the pad follows VDD at -19.0 to -20.3 dB (-14 dB before). Pending with its best
-       figure.
+     - supply_step, a row of the project's own (at most 300 e-): 1592 e- at tt, 1616 e- at slow_cold and 1591 e- at fast_hot on the extracted core (1760 e- at tt before); the pad follows VDD at -19.0 to -20.3 dB (-14 dB before). Then pending with its best
+       figure; met since attempts 4 to 6 (D5).
    * - F3
      - Device probes by name fail on the drawn CSA, because extraction renumbers its devices.
      - serious
@@ -243,7 +243,7 @@ Crossings on the extracted core:
      - Within the 1 mW row. The datasheet states the current and why, in its section on what changed
        from the resistive-load original.
      - power bench: 0.81 mW (674 uA) at tt on the extracted core; 450 and 982 uA at slow_cold and
-       fast_hot (``signoff sim``).
+       fast_hot (``signoff sim``). Since D1 and D3: 425 uA at tt (row supply_current).
    * - F7
      - The op-amp's output PMOS sits at the triode edge at rest at ff 85 C 1.08 V; the pulse swings away
        from it.

@@ -52,8 +52,8 @@ Channel drew 674 uA against 440 uA
    PMOS mirror, so the input device's 200 uA is drawn a second time in the output branch, and the
    second stage and the local bias lines add about 100 uA more. Fix: a folded cascode whose PMOS
    source carries the input current plus a fold current of about 20 uA, with one shared bias string
-   and smaller op-amp and buffer currents (about 425 uA in all). Until it is built the row
-   supply_current stays pending.
+   and smaller op-amp and buffer currents (about 425 uA in all). The channel now draws 425 uA at tt,
+   289 uA of it in the CSA (power bench, CI run).
 
 The folding source's gate filter let the bias noise through
    The first cut of the folded cascode filtered pb with 1.2 MOhm and 7 pF, a 13 us corner. The bias
