@@ -34,7 +34,7 @@ is two legs. A section of m legs has R = m Rleg and keeps m Cleg / 2 at each end
 leg's capacitance at its two ends. Rleg and Cleg come from one leg at the corner and the leg counts
 from the netlist, never from a fit of the channel's pulse. At the shaping time the line's charge
 diffuses over about 15 legs, so coarser sections lose peak. With sections of two legs the model's
-peak stays within 0.3% of the transistors' at every corner (table below).
+peak stays within 0.4% of the transistors' at every corner (table below).
 
 Shaper. The transfer from the CSA output to ``sh_out`` is::
 
@@ -98,14 +98,15 @@ netlist under test after its title line, so ``csa`` and ``fbnet`` are simulated 
    * - ``recovery``
      - The channel's own 50 fC deck, for the transistors' residue.
 
-By the flat top the line and the loop's finite gain have already taken a little of the step, so
-Q over the flat top overstates Cf by 0.2% at tt and 0.9% at fast_hot. The bench runs the model once,
-reads its own flat top at the internal CSA node, and scales Cf so that the model's flat top equals
-the transistors'. The extrapolated decay height that the pulse bench prints (``csa_step_mv_fc``) is
-never used.
+By the flat top the line and the loop's finite gain have already taken a little of the step, so Q over
+the flat top overstates Cf, by about 0.4% at every corner in the CI run (201.4 against 200.6 fF at tt).
+The bench runs the model once, reads its own flat top at the internal CSA node, and scales Cf so that
+the model's flat top equals the transistors'. The extrapolated decay height that the pulse bench prints
+(``csa_step_mv_fc``) is never used.
 
-Parameters at the three corners, from the runs ``signoff sim signoff/lufen_charge.toml model
---corner C --samples 0 --out build/try/model_C`` of 2026-12-25 (extracted core):
+Parameters at the three corners, from the model bench of the CI run (``signoff run
+signoff/lufen_charge.toml`` of 2026-12-25, started by ``.ci/run`` on a clean clone, extracted core),
+as its ``model_params.txt`` holds them:
 
 .. list-table::
    :header-rows: 1
@@ -120,39 +121,39 @@ Parameters at the three corners, from the runs ``signoff sim signoff/lufen_charg
    * - cf
      - feedback capacitance (fF)
      - model_csa
-     - 200.5
+     - 200.6
      - 220.3
-     - 180.6
+     - 180.9
    * - cin
      - input capacitance of the CSA (pF)
      - model_csa
-     - 1.591
-     - 1.524
-     - 1.704
+     - 1.575
+     - 1.473
+     - 1.733
    * - a0
      - DC gain of the CSA
      - model_csa
-     - 12440
-     - 21870
-     - 6767
+     - 78980
+     - 157300
+     - 39090
    * - gbw
      - gain-bandwidth of the CSA (MHz)
      - model_csa
-     - 382.3
-     - 327.8
-     - 453.3
+     - 332.1
+     - 277.2
+     - 414.2
    * - csa_high, csa_low
      - CSA swing about rest (V)
      - model_csa
-     - 0.912, -0.279
-     - 0.724, -0.349
-     - 1.089, -0.218
+     - 0.917, -0.274
+     - 0.730, -0.344
+     - 1.089, -0.217
    * - csa_high_knee, csa_low_knee
      - their knees (mV)
      - model_csa
-     - 11.2, 22.3
-     - 5.8, 20.7
-     - 49.2, 25.2
+     - 5.5, 12.6
+     - 7.0, 12.5
+     - 22.4, 16.1
    * - rleg
      - one rhigh leg (kOhm)
      - model_leg
@@ -174,85 +175,85 @@ Parameters at the three corners, from the runs ``signoff sim signoff/lufen_charg
    * - shaper_gain
      - K, shaper DC gain
      - model_shaper
-     - 0.6279
-     - 0.4956
-     - 0.8074
+     - 0.6306
+     - 0.4971
+     - 0.8132
    * - tz
      - Rpz Cd (us)
      - model_shaper
-     - 4.009
-     - 6.406
-     - 2.368
+     - 4.012
+     - 6.407
+     - 2.371
    * - ts, qs
      - shaping pole pair (us)
      - model_shaper
-     - 0.806, 0.507
-     - 0.991, 0.508
-     - 0.636, 0.505
+     - 0.805, 0.508
+     - 0.990, 0.509
+     - 0.635, 0.506
    * - ta, qa
      - op-amp pole pair (ns)
      - model_shaper
-     - 15.6, 0.757
-     - 17.6, 0.734
-     - 13.7, 0.777
+     - 14.6, 0.758
+     - 16.4, 0.729
+     - 12.3, 0.787
    * - tb, tf
      - buffer filter and follower poles (ns)
      - model_shaper
-     - 106.1, 9.95
-     - 126.6, 11.05
-     - 87.3, 8.95
+     - 106.3, 11.31
+     - 126.7, 12.41
+     - 87.6, 9.85
    * - follower_gain
      - Gf
      - model_shaper
-     - 0.8800
-     - 0.8829
-     - 0.8786
+     - 0.8700
+     - 0.8712
+     - 0.8714
    * - baseline
      - pad at rest (V)
      - model_shaper
-     - 0.6998
-     - 0.5390
-     - 0.8594
+     - 0.5442
+     - 0.5431
+     - 0.5535
    * - pad_low, pad_high
      - pad swing about rest (V)
      - model_shaper
-     - -0.700, 0.179
-     - -0.539, 0.175
-     - -0.855, 0.175
+     - -0.544, 0.321
+     - -0.543, 0.159
+     - -0.549, 0.462
    * - pad_low_knee, pad_high_knee
      - their knees (mV)
      - model_shaper
-     - 99.9, 82.3
-     - 76.3, 72.2
-     - 118.6, 91.3
+     - 101.2, 24.5
+     - 74.2, 19.5
+     - 112.0, 56.6
    * - en
      - series white noise (nV/rtHz)
      - noise
-     - 2.04
-     - 1.83
-     - 2.40
+     - 2.15
+     - 2.09
+     - 2.27
    * - kf_en
      - series flicker, kf_en/f (1e-12 V2)
      - noise
-     - 17.0
-     - 12.9
-     - 19.8
+     - 16.4
+     - 12.6
+     - 18.8
    * - in_noise
      - parallel white noise (fA/rtHz)
      - noise
-     - 29.1
-     - 21.7
-     - 39.3
+     - 28.8
+     - 21.6
+     - 38.6
 
-Rf at DC from the ramp agrees with 50 legs to 0.01% at tt (19.99 against 20.00 MOhm) and
-fast_hot (13.10 against 13.11 MOhm), and to 0.6% at slow_cold (28.90 against 29.08 MOhm). The shaper
-fit stays within 0.5 to 2.0% of the transistors' transfer up to 5 MHz over the corners, and the
-buffer fit within 0.35%.
+Rf at DC from the ramp agrees with 50 legs to 0.01% at tt (19.994 against 19.995 MOhm) and
+fast_hot (13.105 against 13.105 MOhm), and to 0.4% at slow_cold (28.96 against 29.08 MOhm). The
+shaper fit stays within 0.7 to 2.6% of the transistors' transfer up to 5 MHz over the corners, and
+the buffer fit within 0.54%.
 
 Model against transistors
 -------------------------
 
-The same runs. The transistor figures are the extracted core, where ``csa`` and ``fbnet`` come from
+The same run. The transistor figures are the extracted core, where ``csa`` and ``fbnet`` come from
 their extracted layouts and the other four cells from their schematics. The model figures are the
 model with the parameters above. The residue is the largest deviation from 12 to 60 us after a 50 fC
 event, as a share of the peak. The ENC is the pad noise from ``.noise`` over the 10 fC gain, an
@@ -269,47 +270,47 @@ estimate in both columns.
      - fast_hot model
      - fast_hot transistors
    * - Peak gain, 10 fC (mV/fC)
-     - 5.383
-     - 5.380
-     - 5.025
-     - 5.011
-     - 5.744
-     - 5.760
+     - 5.365
+     - 5.354
+     - 4.989
+     - 4.970
+     - 5.768
+     - 5.763
    * - Gain error (%)
-     - 0.05
+     - 0.21
      -
-     - 0.27
+     - 0.37
      -
-     - 0.28
+     - 0.10
      -
    * - Peaking time (us)
-     - 0.978
-     - 0.982
-     - 1.204
+     - 0.980
+     - 0.984
+     - 1.206
      - 1.210
      - 0.770
-     - 0.773
+     - 0.772
    * - Residue after 50 fC (%)
-     - 0.022
-     - 0.042
-     - 0.052
-     - 0.026
-     - 0.011
-     - 0.018
+     - 0.016
+     - 0.040
+     - 0.060
+     - 0.024
+     - 0.009
+     - 0.015
    * - ENC (e-)
-     - 248.6
-     - 249.7
-     - 210.8
-     - 213.0
-     - 285.6
-     - 285.4
+     - 244.8
+     - 247.7
+     - 208.4
+     - 211.9
+     - 279.6
+     - 282.2
    * - CSA flat top (mV/fC)
-     - 4.965
-     - 4.965
-     - 4.523
-     - 4.523
-     - 5.501
-     - 5.501
+     - 4.966
+     - 4.966
+     - 4.522
+     - 4.522
+     - 5.506
+     - 5.506
 
 The row ``model_gain`` holds the gain error under 3% at tt, and the project's row ``model_recovery``
 holds the model's residue under 1% at every corner. A run of the bench takes about one CPU minute
@@ -320,29 +321,28 @@ Planted fault
 -------------
 
 ``tests/faults/rpz_two_legs.patch`` makes Rpz two rhigh legs in series, so Rpz Cd is twice Rf Cf.
-The fitted shaper then carries tz = 8.01 us against 4.01 us, and the run on a patched copy at tt
-(``signoff sim signoff/lufen_charge.toml model --corner tt --samples 0`` after ``make netlist``, of
-2026-12-25) gave a model residue of 2.259% against 2.259% on the transistors. The
-``model_recovery`` row fails, as its ``[[fault]]`` entry expects, while the clean design gives 0.022%.
-In the CI run of 2026-12-25 (``signoff run signoff/lufen_charge.toml`` from ``.ci/run`` on a clean
-clone) the fault was caught at 4.71% at slow_cold and failed the row at two of the three corners. At
-fast_hot it gave 0.48%: there Rf Cf is only 2.4 us (rhigh at bcs and 85 C), so the uncancelled tail
-has mostly died out by 12 us, where at slow_cold Rf Cf is 6.4 us.
+The CI run of 2026-12-25 applies it to a copy, builds it with ``make netlist`` and runs the row
+``model_recovery`` alone. There the fitted shaper carried tz = 8.01 us against 4.01 us at tt, and the
+model's residue was 2.25% against 2.24% on the transistors. The row failed at tt and at slow_cold
+(4.70%), as its ``[[fault]]`` entry expects, while the clean design gives 0.016% and 0.060%. At
+fast_hot the fault gave 0.48%: there Rf Cf is only 2.4 us (rhigh at bcs and 85 C), so the uncancelled
+tail has mostly died out by 12 us, where at slow_cold Rf Cf is 6.4 us.
 
 Limits of the model
 -------------------
 
-The model is linear up to its limits, so its INL below 50 fC is nil, while the transistors show 0.01
-to 0.035%. It has no slew limit and no supply, and its noise is the three input sources, which
+The model is linear up to its limits, so its INL below 50 fC is nil, while the transistors show 0.008
+to 0.061%. It has no slew limit and no supply, and its noise is the three input sources, which
 leave out the shape of the line's noise in the shaper band. Its residue differs from the transistors'
-by 0.01 to 0.03% of the peak, well inside the row.
+by 0.01 to 0.04% of the peak, well inside the row.
 
 Pile-up
 -------
 
-``make pileup`` on 2026-12-25 (with ``PLOT_PYTHON`` naming a Python that has matplotlib) fitted the parameters
-at tt into ``build/model/fit`` and ran the model alone (``lufen.sweeps pileup``). It took 17 s
-after the fit, and ``doc/pileup.py`` drew ``doc/pileup.png`` from the results.
+``make pileup FIT=build/signoff/lufen_charge`` on 2026-12-26, with ``FIT`` naming the folder of the
+CI run above and ``PLOT_PYTHON`` a Python that has matplotlib, took the parameters that the CI run
+fitted at tt and ran the model alone (``lufen.sweeps pileup``). It took 13 s, the model's build
+included, and ``doc/pileup.py`` drew ``doc/pileup.png`` from the results.
 
 Two 10 fC events. The second is read as a peak-sensing converter reads it, as its lowest level
 within 3 us against the baseline before the first. The tail is what the first leaves at the second's
@@ -363,24 +363,24 @@ peak time.
      - 20
    * - Second event's error (%)
      - 90.4
-     - 67.9
-     - 26.2
-     - 7.74
-     - 1.86
-     - 0.32
-     - 0.015
-     - 0.054
-     - 0.034
+     - 67.8
+     - 26.0
+     - 7.58
+     - 1.76
+     - 0.26
+     - -0.020
+     - 0.047
+     - 0.033
    * - First event's tail (%)
      - 86.0
-     - 61.6
-     - 24.0
-     - 7.41
-     - 1.80
-     - 0.28
-     - -0.016
-     - 0.023
-     - 0.003
+     - 61.5
+     - 23.9
+     - 7.26
+     - 1.71
+     - 0.22
+     - -0.050
+     - 0.015
+     - 0.002
 
 The second event is read within 1% from 5 us on, and within 0.05% from 6 us on, where the figures
 reach the resolution of the runs (10 ns steps).
@@ -398,30 +398,30 @@ against the quiet baseline. Each event is read from the quiet baseline over 1.5 
      - 100 k
      - 200 k
    * - Baseline shift (mV)
-     - 1.19
-     - 5.61
-     - 12.0
-     - 23.3
+     - 1.18
+     - 5.57
+     - 11.9
+     - 23.1
    * - Baseline shift, share of a 10 fC pulse (%)
      - 2.2
      - 10.4
-     - 22.3
-     - 43.2
+     - 22.2
+     - 43.1
    * - Mean amplitude error (%)
      - 2.7
      - 8.8
-     - 20.7
-     - 55.2
+     - 20.6
+     - 55.0
    * - Amplitude spread, rms (%)
      - 13.8
      - 23.1
-     - 33.7
-     - 59.1
+     - 33.6
+     - 59.0
    * - Events read within 1% (%)
      - 95
      - 77.5
      - 54.5
-     - 27.5
+     - 28.5
 
 The channel is DC-coupled through Rf, so the baseline moves with the mean current. At 200 k/s the
 event current of 2 nA through Rf and the shaper's DC gain gives about 22 mV, as seen. The spread is
@@ -432,13 +432,15 @@ set by the events that land on a neighbour's pulse.
 Fine linearity
 --------------
 
-``make linearity-fine FIT=build/model/fit`` on 2026-12-25 ran 100 events from 0.5 to 50 fC in
-0.5 fC steps and 50 more from 55 to 300 fC in 5 fC steps on the model (3 s). From 0.5 to 50 fC the
-INL against the best-fit line is 0.0001% of full scale, at 5.384 mV/fC. The gain first falls 1%
-below that line at 125 fC, where the pad nears its lower limit (0.70 V below a baseline of 0.70 V).
-The pad holds 699.5 mV from 150 fC on, and at 300 fC the amplitude is 43% of the line. The CSA
-would limit at 184 fC (0.91 V over 4.96 mV/fC), behind the pad.
+``make linearity-fine FIT=build/signoff/lufen_charge`` on 2026-12-26, on the same fit, ran 100
+events from 0.5 to 50 fC in 0.5 fC steps and 50 more from 55 to 300 fC in 5 fC steps on the model.
+From 0.5 to 50 fC the INL against the best-fit line is 0.00008% of full scale, at 5.366 mV/fC. The
+gain first falls 1% below that line at 95 fC, where the pad nears its lower limit (0.544 V below a
+baseline of 0.544 V). The pad now rests at 0.544 V at tt instead of the first cut's 0.70 V, so a large
+event reaches that limit sooner than before, when the gain held to 125 fC. The pad holds 544.0 mV from
+120 fC on, and at 300 fC the amplitude is 33.8% of the line. The CSA would limit at 185 fC (0.917 V
+over 4.966 mV/fC), behind the pad.
 
-Every run named here passed. An earlier ``make pileup`` of the same day stopped when a second
+Every run named here passed. An earlier ``make pileup`` of 2026-12-25 stopped when a second
 ``make model`` was started beside it and both compiled into ``build/model`` at once. Run the targets
 one at a time.
