@@ -361,6 +361,9 @@ The runs named in the Source column are these:
        and the core's own loop bench.
    * - make rules
      - ``layout/kit_rules.py --check`` on the drawn GDS, in the same CI run.
+   * - sim
+     - ``signoff sim signoff/lufen_charge.toml power --corner C --samples 0`` of 2026-12-26 on the same
+       sources, for the power bench at slow_cold and fast_hot, where CI does not run it.
 
 The stretch rows gate nothing: INL at most 0.3% is met, and ENC at most 200 e- is missed at every
 corner (212 to 282 e-), because Rf alone gives 181 to 244 e- (see Noise). Every other row is met
@@ -396,11 +399,11 @@ supply current.
      - mW
      - pulse, CI
    * - Time from the start of a 10 us supply ramp until the pad stays within 1 mV of its baseline
-     -
+     - 1.79
      - 1.13
-     -
+     - 0.67
      - ms
-     - power, CI (tt only)
+     - power, CI (tt), sim
    * - Pad baseline at rest
      - 0.543
      - 0.544
@@ -477,10 +480,10 @@ replica of the follower's Vgs plus the reference current in rhigh and rppd, so t
 to 0.553 V at every corner and the settled baseline moves by only 40 to 75 mV per volt of VDD. A slow
 10 mV drift of the supply therefore moves the baseline by 0.4 to 0.75 mV. A fast step is the supply
 row's case, and it reads as at most 183 e- (0.17 mV at the pad). After power-up the pad rests within
-1 mV of its baseline 1.13 ms after the start of the ramp at tt, because the CSA's bias lines and the
-vrefs line are filtered against noise, and the buffer's cascode gate against supply steps, with time
-constants of up to about 150 us at tt. CI runs the power bench at tt only, so the settling time at the other two corners is not part
-of this run.
+1 mV of its baseline 0.67 to 1.79 ms after the start of the ramp (1.13 ms at tt), because the CSA's
+bias lines and the vrefs line are filtered against noise, and the buffer's cascode gate against supply
+steps, with time constants of up to about 150 us at tt. CI runs the power bench at tt only; the
+figures at slow_cold and fast_hot come from the sim run.
 
 Without the sensor the charge loop's feedback factor is three times higher, so its margin falls to
 57 to 64 degrees and a fast event makes the CSA output overshoot. The shaped pulse is not affected.

@@ -296,7 +296,7 @@ Crossings on the extracted core:
      - startup_loop, a row of the project's own: ``in`` rests at 0.221 to 0.342 V after the 10 us and
        1 ms ramps at both supply and temperature ends (0.1 to 0.6 V). The planted fault
        ``mirror_diode_on_output`` (the mirror's diode drawn on its output side) passes DRC and LVS and
-       latches ``in`` at 6 to 12 mV, which fails startup_loop. csa_gain_spread 0.008 to 0.011% and INL
+       latches ``in`` at 4.2 to 15.3 mV in the CI run's fault runs, which fails startup_loop. csa_gain_spread 0.008 to 0.011% and INL
        0.008 to 0.061% at 50 fC. loop_pm 73.8 to 77.0 degrees. Met and caught.
    * - D3
      - The budget missed its own row: about 510 uA with the old bias, second stage, op-amp and buffer
@@ -339,7 +339,7 @@ Crossings on the extracted core:
        a long row at every corner.
      - serious
      - Each fault is aimed at the shortest bench whose row it breaks (startup_held_on at the power row
-       at tt, the new latch fault at startup_loop), every transient stops once its figures are in, steps
+       at tt, where it gives 1.31 mW, the new latch fault at startup_loop), every transient stops once its figures are in, steps
        are capped by count (the startup ramps at 4,000 steps), the loops sweep to 1 GHz, and the decks
        save only what the posts read. ``.ci/run`` prints each stage's time.
      - ``.ci/run`` on a clean clone: 618 s on 8 cores, 278 s of it in the faults. Met.

@@ -305,8 +305,8 @@ A latched loop gave no phase margin, so its fault was not caught
    The fault ``mirror_diode_on_output`` makes the charge loop positive. It was aimed at loop_pm, and the
    loop bench's post stopped with "the loop is not negative feedback" at every corner. signoff counts a
    run that gives no value as an error, not as a failed row, so the fault was reported as not caught.
-   Fix: the fault is aimed at startup_loop, which reads the latch itself (``in`` at 6 to 12 mV after the
-   supply ramps at tt, against at least 0.1 V).
+   Fix: the fault is aimed at startup_loop, which reads the latch itself (``in`` at 4.2 to 15.3 mV after
+   the supply ramps in the CI run's fault runs, against at least 0.1 V).
 
 Noise shares overstated the buffer fourfold
    ngspice's integrated noise per device (its second noise plot) disagreed with the same device's
