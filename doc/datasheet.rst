@@ -49,7 +49,9 @@ Pins
        not be loaded by more than the sensor: every figure is for 2 pF with no leakage.
    * - out
      - analog output
-     - Pad. Rests at 0.54 to 0.55 V and falls about 5.4 mV per fC. Built for 10 pF of pad, ESD and board.
+     - Pad. Rests at 0.543 to 0.553 V at tt, slow_cold and fast_hot. At a fixed process the level
+       rises with temperature, so elsewhere in the operating range it lies outside that band. Falls
+       about 5.4 mV per fC. Built for 10 pF of pad, ESD and board.
    * - imon
      - monitor
      - Sinks a copy of the bias reference current (5 to 11 uA) through an NMOS cascode. Tie it to
@@ -367,7 +369,7 @@ The runs named in the Source column are these:
 
 The stretch rows gate nothing: INL at most 0.3% is met, and ENC at most 200 e- is missed at every
 corner (212 to 282 e-), because Rf alone gives 181 to 244 e- (see Noise). Every other row is met
-wherever it runs, the supply-step row included (93 to 183 e-).
+wherever it runs, the supply-step row included (93 to 183 e- at the three corners).
 
 Further characteristics
 -----------------------
@@ -477,13 +479,15 @@ loads.
 
 The baseline no longer follows VDD. The bias cell builds the shaper's baseline level up from vss, as a
 replica of the follower's Vgs plus the reference current in rhigh and rppd, so the pad rests at 0.543
-to 0.553 V at every corner and the settled baseline moves by only 40 to 75 mV per volt of VDD. A slow
-10 mV drift of the supply therefore moves the baseline by 0.4 to 0.75 mV. A fast step is the supply
-row's case, and it reads as at most 183 e- (0.17 mV at the pad). After power-up the pad rests within
-1 mV of its baseline 0.67 to 1.79 ms after the start of the ramp (1.13 ms at tt), because the CSA's
-bias lines and the vrefs line are filtered against noise, and the buffer's cascode gate against supply
-steps, with time constants of up to about 150 us at tt. CI runs the power bench at tt only; the
-figures at slow_cold and fast_hot come from the sim run.
+to 0.553 V at the three corners. That band is narrow because the corners pair slow process with cold
+and fast process with hot. At a fixed process the level still rises with temperature. The settled
+baseline moves by only 40 to 75 mV per volt of VDD. A slow 10 mV drift of the supply therefore moves
+the baseline by 0.4 to 0.75 mV. A fast step is the supply row's case. At the three corners it reads as
+at most 183 e- (0.17 mV at the pad), and at ff, 85 C and 1.08 V with bcs passives it misses the row's
+300 e-. After power-up the pad rests within 1 mV of its baseline 0.67 to 1.79 ms after the start of
+the ramp (1.13 ms at tt), because the CSA's bias lines and the vrefs line are filtered against noise,
+and the buffer's cascode gate against supply steps, with time constants of up to about 150 us at tt.
+CI runs the power bench at tt only; the figures at slow_cold and fast_hot come from the sim run.
 
 Without the sensor the charge loop's feedback factor is three times higher, so its margin falls to
 57 to 64 degrees and a fast event makes the CSA output overshoot. The shaped pulse is not affected.

@@ -26,8 +26,8 @@ Crossings on the extracted core:
    :header-rows: 1
 
    * - Figure
-     - ff, 85 C, 1.08 V
-     - ss, -40 C, 1.32 V
+     - ff, 85 C, 1.08 V, typical passives
+     - ss, -40 C, 1.32 V, typical passives
    * - Peak gain, 10 fC (mV/fC)
      - 5.22
      - 5.49
@@ -326,7 +326,8 @@ Crossings on the extracted core:
        first stage in the op-amp. The pad's rejection against frequency is in the datasheet
        (``doc/supply_rejection.py``).
      - supply_step (at most 300 e-): 93, 145 and 183 e- at slow_cold, tt and fast_hot (1591 to 1616 e-
-       before); 233 e- at ff 85 C 1.08 V. The CSA's path is now the largest part. Met.
+       before); 233 e- at ff 85 C 1.08 V with typical passives. The CSA's path is now the largest
+       part. Met.
    * - D6
      - signoff labels every row "met on the schematic", because bias, shaper_net, shaper_amp and buffer
        are not drawn.
@@ -363,3 +364,9 @@ Crossings on the extracted core:
        as the README writes them.
      - ``.ci/run`` on a clean clone with an empty HOME: the stages "build (make sim)" (22 s) and "tests
        (make test)" (25 s, 328 tests) pass. Met.
+   * - D11
+     - The datasheet gave the pad's rest band and the 183 e- supply step as bounds over the operating
+       range.
+     - minor
+     - Both are stated for the three corners, with where they do not hold.
+     - Documents only. No run.

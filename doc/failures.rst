@@ -153,8 +153,8 @@ Baseline followed VDD
    The shaper baseline equals vtop, and vtop hung 0.2 V below VDD on RB, so the pad rested at 0.54 V at
    slow_cold and 0.86 V at fast_hot and moved by 0.83 V per volt of VDD once vrefs had settled. Fix:
    vtop is built up from vss, as a replica of the buffer's follower on the Vgs of MRB and the reference
-   current in RT and RL. The pad now rests at 0.54 to 0.55 V at every corner and moves by 42 to 75 mV
-   per volt.
+   current in RT and RL. The pad now rests at 0.54 to 0.55 V at the three corners and moves by 42 to
+   75 mV per volt.
 
 Reference moved 40% per volt of VDD
    The drain of the K device M2 sat on vbp and followed VDD, and a long lv NMOS gains 30% over 1 V of

@@ -82,7 +82,7 @@ vtop is now built up from vss (``doc/cells.rst``, bias). Because that level carr
 current in 0.3 V of resistance, the reference's own supply sensitivity (40% per volt, from M2's drain
 on vbp) had to go as well, and M2 got the cascode MC2 of attempt 2. Attempt 2 had made the step
 worse only because the old replica partly cancelled the reference's drift. The pad now rests at
-0.54 to 0.55 V at every corner and the settled baseline moves by 42 to 75 mV per volt of VDD.
+0.54 to 0.55 V at the three corners and the settled baseline moves by 42 to 75 mV per volt of VDD.
 
 With the new level alone the step gave 1547 e- at tt. The op-amp's and buffer's currents were then cut
 to the power plan (tail 30 uA and output 28 uA in the op-amp, 35 uA in the buffer). That lowered the
@@ -246,7 +246,8 @@ crossing and whose source resistors are three quarters of their first value (``d
 CI run (``signoff run signoff/lufen_charge.toml`` from ``.ci/run`` on a clean clone, CSA and fbnet
 extracted) gives 93, 145 and 183 e- at slow_cold, tt and fast_hot (0.074, 0.124 and 0.169 mV), with
 the pad over VDD at -37.5, -32.6 and -32.8 dB and the settled baseline at 75, 47 and 40 mV/V. At ff,
-85 C and 1.08 V, run once outside CI, it is 233 e-. The CSA is still the largest part.
+85 C and 1.08 V with typical passives, run once outside CI, it is 233 e-. The CSA is still the largest
+part.
 
 .. figure:: ../supply_rejection.png
 

@@ -67,16 +67,17 @@ tt. The table is the datasheet's.
 | Largest distance from N+ to a substrate tie, LU.b (own row) | drawn core |  | 12.53 |  | um | at most 20 | layout, make rules |
 | Wide-line spacing violations (own row) | drawn core, Metal1 to Metal5 and TopMetal2 |  | 0 |  |  | 0 | layout, make rules |
 
-The ENC is an estimate: the pad noise from `.noise`, integrated from 1 Hz to 100 MHz, over the pad gain
-of a 10 fC pulse at the same operating point, and it runs from 212 e- at slow_cold to 282 e- at
+The ENC is an estimate: the pad noise from `.noise`, integrated from 1 Hz to 100 MHz, over the pad
+gain of a 10 fC pulse at the same operating point, and it runs from 212 e- at slow_cold to 282 e- at
 fast_hot. The stretch rows gate nothing. The ENC stretch row is out of reach while the 20 MOhm line
 alone gives 181, 214 and 244 e- at slow_cold, tt and fast_hot (fbnet's share of the noise bench's pad
-noise, as charge, in `doc/enc_peaking.txt`). The supply step row is met at 93 to 183 e-, where it stood
-near 1,600 e- before attempts 4 to 6. The baseline level is now built up from vss, the buffer's follower
-has a drain cascode whose gate is a filtered VDD, and the shaper op-amp's input drains, driver and
-Miller capacitor are referred to vss (`doc/attempts/supply_step.rst`). signoff takes no figure from
-`layout/kit_rules.py`, because it reads the GDS and not the extracted netlist, so the two rule rows stay
-open as `tool:` rows in `signoff/pending` while `make rules` holds them in CI.
+noise, as charge, in `doc/enc_peaking.txt`). The supply step row is met at 93 to 183 e- at the three
+corners, where it stood near 1,600 e- before attempts 4 to 6. The baseline level is now built up from
+vss, the buffer's follower has a drain cascode whose gate is a filtered VDD, and the shaper op-amp's
+input drains, driver and Miller capacitor are referred to vss (`doc/attempts/supply_step.rst`).
+signoff takes no figure from `layout/kit_rules.py`, because it reads the GDS and not the extracted
+netlist, so the two rule rows stay open as `tool:` rows in `signoff/pending` while `make rules` holds
+them in CI.
 
 The Verilog-A model (`model/lufen_charge.va`, `doc/model.rst`) takes its parameters from block
 benches at each corner and gives the 10 fC gain within 0.4% of the transistors at every corner.
